@@ -1,0 +1,30 @@
+braidmon ring: settled period and spacing of ring_core with its tap load
+.include $ROOT/cells/ring_core.spice
+
+Vdd vdd 0 {vdd}
+
+* enable from a kit cell with its route
+Ven en_src 0 pwl(0 0 2n 0 2.2n {vdd})
+Rsrc en_src en_in 2k
+XENDRV en en_in vdd 0 sg13g2_buf_2
+Cw_route en 0 15f
+
+* ring with tap buffer, prescaler and counter input
+XDUT en s7 vdd 0 ring_core
+XTAP s7 tap vdd 0 tap_buffer
+XDIV tap ctr vdd 0 prescaler
+XCTR ctr_in ctr vdd 0 sg13g2_buf_1
+
+.options method=gear reltol=1e-4
+.tran 2p 40n 0 4p
+
+.control
+set num_threads=1
+save v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(s7)
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata ring.txt v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3) v(xdut.s4) v(xdut.s5) v(xdut.s6) v(s7)
+.endc
+.end

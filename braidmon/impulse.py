@@ -1,0 +1,97 @@
+"""Phase offset left by a supply impulse, two-pulse ring against one-pulse ring."""
+
+from pathlib import Path
+
+import numpy as np
+
+from braidmon import ExtractionError
+from braidmon.edges import rising
+from braidmon.ring import worst_max
+from braidmon.wave import column, read_wrdata
+
+# one-pulse offset floor, absolute and in units of the fit rms
+SMALLEST_OFFSET = 1e-15
+NOISE_FACTOR = 3
+
+
+def phase_offsets(edges, at, pulses, fit_laps=20, fit_window=None, skip_laps=20, laps=10):
+    """Mean residual of each pulse after the impulse against its own line t = t0 + n T.
+
+    The pulses of a ring alternate at one tap, so edge i belongs to pulse i mod pulses
+    and each pulse gets its own fit. Returns the offsets and the largest rms residual
+    of the fits, which is the timing noise of the record.
+    """
+    if (fit_window is None and fit_laps < 3) or skip_laps < 0 or laps < 1:
+        raise ExtractionError("need at least 3 fitted laps and 1 averaged lap")
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 * pulses:
+        raise ExtractionError(f"{edges.size} edges at the tap, too few for {pulses} pulses")
+    gap = float(np.median(np.diff(edges)))
+    offsets = []
+    noise = 0.0
+    for pulse in range(pulses):
+        own = edges[pulse::pulses]
+        lap = np.arange(own.size, dtype=float)
+
+        # fit before the impulse
+        before = np.flatnonzero(own < at)
+        if fit_window is None:
+            fit = before[-fit_laps:]
+            if fit.size < fit_laps:
+                raise ExtractionError(f"pulse {pulse}: {fit.size} laps before the impulse, need {fit_laps}")
+        else:
+            low, high = fit_window
+            fit = before[(own[before] >= low) & (own[before] <= high)]
+            if fit.size < 3:
+                raise ExtractionError(f"pulse {pulse}: {fit.size} laps in the fit window, need 3")
+        centre = lap[fit].mean()
+        period, start = np.polyfit(lap[fit] - centre, own[fit], 1)
+
+        # average over the laps after the impulse
+        after = np.flatnonzero(own >= at)
+        if after.size < skip_laps + laps:
+            raise ExtractionError(f"pulse {pulse}: {after.size} laps after the impulse, "
+                                  f"need {skip_laps + laps}")
+        chosen = after[skip_laps:skip_laps + laps]
+        residual = own[chosen] - (start + period * (lap[chosen] - centre))
+
+        # a lost or extra edge swaps the pulse labels and shows as a residual near a whole gap
+        spread = own[fit] - (start + period * (lap[fit] - centre))
+        if np.abs(residual).max() > gap / 4 or np.abs(spread).max() > gap / 4:
+            raise ExtractionError(f"pulse {pulse}: edges do not follow one line, "
+                                  "a pulse was lost or added at the tap")
+        offsets.append(float(residual.mean()))
+        noise = max(noise, float(np.sqrt(np.mean(spread ** 2))))
+    return offsets, noise
+
+
+def post_impulse(report, run_dir, vdd, at, fit_laps=20, fit_window=None, skip_laps=20, laps=10):
+    data = read_wrdata(Path(run_dir) / "impulse.txt")
+    time = data["time"]
+    if not time[0] < at < time[-1]:
+        raise ExtractionError(f"--at {at:g} s is outside the record ({time[0]:g} to {time[-1]:g} s)")
+    options = dict(fit_laps=fit_laps, fit_window=fit_window, skip_laps=skip_laps, laps=laps)
+
+    tap_two = column(data, "a7")
+    tap_one = column(data, "b3")
+    try:
+        two, _ = phase_offsets(rising(time, tap_two, vdd / 2), at, 2, **options)
+    except ExtractionError as error:
+        raise ExtractionError(f"two-pulse ring: {error}") from None
+    try:
+        one, noise = phase_offsets(rising(time, tap_one, vdd / 2), at, 1, **options)
+    except ExtractionError as error:
+        raise ExtractionError(f"one-pulse ring: {error}") from None
+
+    # the larger pulse offset, since a mean of 0.5 also fits one pulse moved and one untouched
+    offset_two = worst_max(np.abs(two))
+    offset_one = abs(one[0])
+
+    # An offset within the timing noise of the edges counts as zero, as the ratio would only be noise.
+    if offset_one <= max(SMALLEST_OFFSET, NOISE_FACTOR * noise):
+        raise ExtractionError(f"one-pulse ring shows no phase offset after the impulse "
+                              f"({offset_one * 1e12:.4f} ps against {noise * 1e12:.4f} ps rms timing noise)")
+
+    report.add("ratio", offset_two / offset_one)
+    report.add("offset_two_ps", offset_two * 1e12)
+    report.add("offset_one_ps", offset_one * 1e12)

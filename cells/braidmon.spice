@@ -1,0 +1,7 @@
+* braidmon analog top: ring core, tap buffer, prescaler
+.subckt braidmon en ctr_clk vdd vss
+XRING en s7 vdd vss ring_core
+XTAP s7 tap_clk vdd vss tap_buffer
+XDIV tap_clk ctr_clk vdd vss prescaler
+Cw_tap tap_clk vss 3f ; tap buffer to prescaler route, estimate
+.ends braidmon
