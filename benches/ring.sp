@@ -1,7 +1,9 @@
 braidmon ring: settled period and spacing of ring_core with its tap load
 .include $ROOT/cells/ring_core.spice
 
-Vdd vdd 0 {vdd}
+* supply ramps up from zero, so no operating point is solved through the latches
+Vdd vdd 0 pwl(0 0 1n {vdd})
+Vlevel level 0 {vdd}
 
 * enable from a kit cell with its route
 Ven en_src 0 pwl(0 0 2n 0 2.2n {vdd})
@@ -15,8 +17,8 @@ XTAP s7 tap vdd 0 tap_buffer
 XDIV tap ctr vdd 0 prescaler
 XCTR ctr_in ctr vdd 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4
-.tran 2p 40n 0 4p
+.options method=gear reltol=1e-4 itl1=500 gminsteps=20
+.tran 2p 40n 0 4p uic
 
 .control
 set num_threads=1

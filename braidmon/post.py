@@ -30,6 +30,8 @@ def parser():
     enable = bench("enable", "ring with enable cycling, enable.txt")
     enable.add_argument("--spacing-from-ns", type=float, default=20.0, metavar="NS",
                         help="spacing is taken from this long after every enable edge (default 20)")
+    enable.add_argument("--record", action="append", metavar="FILE",
+                        help="record in the run folder, repeatable (default enable.txt)")
 
     bench("separation", "pulse gate sweep, separation.csv and injection.csv")
 
@@ -83,7 +85,8 @@ def run(args, environ):
     if args.bench == "ring":
         post_ring(report, run_dir, vdd, after=args.after)
     elif args.bench == "enable":
-        post_enable(report, run_dir, vdd, spacing_from=args.spacing_from_ns * 1e-9)
+        post_enable(report, run_dir, vdd, spacing_from=args.spacing_from_ns * 1e-9,
+                    records=tuple(args.record or ["enable.txt"]))
     elif args.bench == "separation":
         post_separation(report, run_dir)
     elif args.bench == "impulse":

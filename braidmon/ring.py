@@ -135,8 +135,13 @@ def enable_intervals(time, en, vdd):
     return intervals
 
 
-def post_enable(report, run_dir, vdd, spacing_from=20e-9):
-    data = read_wrdata(Path(run_dir) / "enable.txt")
+def post_enable(report, run_dir, vdd, spacing_from=20e-9, records=("enable.txt",)):
+    for record in records:
+        _post_enable_record(report, Path(run_dir) / record, vdd, spacing_from)
+
+
+def _post_enable_record(report, path, vdd, spacing_from):
+    data = read_wrdata(path)
     time = data["time"]
     en = column(data, "en")
     stages = _stage_edges(data, vdd)
@@ -148,7 +153,7 @@ def post_enable(report, run_dir, vdd, spacing_from=20e-9):
         raise ExtractionError("no enable interval (en never rises through vdd/2)")
 
     for number, (t_on, t_off) in enumerate(intervals, start=1):
-        where = f"enable interval {number} ({t_on * 1e9:.3f} to {t_off * 1e9:.3f} ns)"
+        where = f"{path.name} enable interval {number} ({t_on * 1e9:.3f} to {t_off * 1e9:.3f} ns)"
         try:
             pulses = count_pulses(stages, t_on + 2 * (t_off - t_on) / 3, t_off)
         except ExtractionError as error:

@@ -1,53 +1,61 @@
-* prescaler: TSPC divide by 16
+* prescaler: four TSPC divide-by-two stages, tap clock to ctr_clk
 
 .subckt prescaler clk out vdd vss
 
-* stage 1
-XM1 p1 div1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XM2 x1 clk p1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1
-XM3 x1 div1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XM4 y1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XM5 y1 x1 r1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-XM6 r1 clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-XM7 div1 clk s1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-XM8 div1 y1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM9 s1 y1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+* stage 1, clocked by the tap pulses
+* Every stage is a falling-edge TSPC flip-flop with its output fed back to D. A narrow tap pulse then
+* only has to precharge y1 and set x1, and the evaluation runs in the long low phase.
+XM1 x1_foot div1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ with XM2 pulls x1 low within one 50 ps pulse
+XM2 x1 clk x1_foot vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ next to x1, so x1_foot cannot share charge into x1 in the low phase
+XM3 x1 div1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak, x1 rises only after y1 has settled
+XM4 y1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ precharges y1 low within one pulse
+XM5 y1 x1 y1_head vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ with XM6 lifts y1 to full swing before x1 rises
+XM6 y1_head clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ on the supply side, so y1_head cannot share charge into y1
+XM7 div1 clk div1_head vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ next to div1, so div1_head cannot share charge into div1 in a pulse
+XM8 div1 y1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ no series device, so smaller than the pull-up pair
+XM9 div1_head y1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ with XM7 lifts div1 and the stage 2 clock in one low phase
 
 * stage 2
-XM10 p2 div2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-XM11 x2 div1 p2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-XM12 x2 div2 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
-XM13 y2 div1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM14 y2 x2 r2 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM15 r2 div1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM16 div2 div1 s2 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM17 div2 y2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM18 s2 y2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XM10 x2_foot div2 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ half of stage 1, clock at half the rate
+XM11 x2 div1 x2_foot vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ half of stage 1, clock at half the rate
+XM12 x2 div2 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 $ weak, as in stage 1
+XM13 y2 div1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ half of stage 1, clock high for a whole input period
+XM14 y2 x2 y2_head vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ half of stage 1, clock at half the rate
+XM15 y2_head div1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ half of stage 1, clock at half the rate
+XM16 div2 div1 div2_head vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ half of stage 1, clock at half the rate
+XM17 div2 y2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ half of stage 1, clock at half the rate
+XM18 div2_head y2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ half of stage 1, clock at half the rate
 
 * stage 3
-XM19 p3 div3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-XM20 x3 div2 p3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-XM21 x3 div3 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
-XM22 y3 div2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM23 y3 x3 r3 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM24 r3 div2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM25 div3 div2 s3 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM26 div3 y3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM27 s3 y3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XM19 x3_foot div3 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ as stage 2
+XM20 x3 div2 x3_foot vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ as stage 2
+XM21 x3 div3 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 $ as stage 2
+XM22 y3 div2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as stage 2
+XM23 y3 x3 y3_head vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ as stage 2
+XM24 y3_head div2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ as stage 2
+XM25 div3 div2 div3_head vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ as stage 2
+XM26 div3 y3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as stage 2
+XM27 div3_head y3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ as stage 2
 
 * stage 4
-XM28 p4 div4 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-XM29 x4 div3 p4 vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-XM30 x4 div4 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1
-XM31 y4 div3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM32 y4 x4 r4 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM33 r4 div3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM34 div4 div3 s4 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
-XM35 div4 y4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XM36 s4 y4 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1
+XM28 x4_foot div4 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ as stage 2
+XM29 x4 div3 x4_foot vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ as stage 2
+XM30 x4 div4 vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 $ as stage 2
+XM31 y4 div3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as stage 2
+XM32 y4 x4 y4_head vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ as stage 2
+XM33 y4_head div3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ as stage 2
+XM34 div4 div3 div4_head vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ as stage 2
+XM35 div4 y4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as stage 2
+XM36 div4_head y4 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ as stage 2
+
+* stage routes
+* Each minimum cap_cmim (about 2 fF) stands for 10 to 15 um of route from one stage to the next.
+XC1 div1 vss cap_cmim w=1.14u l=1.14u
+XC2 div2 vss cap_cmim w=1.14u l=1.14u
+XC3 div3 vss cap_cmim w=1.14u l=1.14u
 
 * output buffer
-XM37 out div4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM38 out div4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
+XM37 out div4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeps the route load off the dynamic div4
+XM38 out div4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ twice the NMOS for equal edges into 20 fF of route
 
 .ends prescaler

@@ -1,0 +1,120 @@
+Design review findings
+======================
+
+The plan was reviewed against the specification before design work started, and again
+later by a second reading. The table keeps every finding that held, with the fix taken and
+the bench, test or run that covers it. Figures quoted here come from the runs named in
+the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The ring dies on its first lap. Gates that never fired run at D∞, so stage 4 sees
+       pulse A again after D0 + 3 D∞, which can fall below the rejection edge S_r
+       (pulses = 0 in the plan's example at tt).
+     - serious
+     - Project rule D0 + 3 D∞ ≥ 1.2 S_r at every corner and crossing.
+     - ``separation.first_lap_margin`` (project row ``first_lap_margin``), and
+       ``enable.pulses`` and ``ring.pulses`` at every corner and sample.
+   * - R2
+     - The stable point D = S/4 sits past the end of the repulsive region, so the slope
+       row fails and the point moves across the kink between corners.
+     - serious
+     - Project rule S_2 ≥ 1.25 S*, where S_2 is the smallest separation above S* at
+       which the slope is shallower than -0.15.
+     - ``separation.region_margin`` (project row ``region_margin``) and the locked
+       ``slope`` row at every corner.
+   * - R3
+     - The counter cleared on the edge that detected the synchronised window, so one edge
+       was lost and the code read N - 1.
+     - serious
+     - The counter is cleared by a request and acknowledge pair before the window opens,
+       and counts every ctr_clk edge at which the synchronised window is high.
+     - ``tests/logic/tb_braidmon_counter.sv`` (periods 4.0, 6.4, 9.6 ns and N = 16.1,
+       16.5, 16.9 at 24 phases, both windows), ``macro.code_error`` at every corner.
+   * - R4
+     - en reaches the ring with 200 to 400 ps edges, so an injector fired from en's
+       midpoint meets feet that are only partly on and may leave 0 or 1 pulses.
+     - serious
+     - ring_core buffers en locally and the injector is triggered from the far end of the
+       buffered net after five inverter delays.
+     - ``enable`` bench: ring A driven by a kit cell with its route, ring B by a 1 ns edge.
+   * - R5
+     - idd_ma left out the counter, which draws nothing under d_cosim.
+     - serious
+     - The counter's share is to come from OpenSTA's report_power on the synthesised
+       counter with the VCD of the same run. Until then supply_current stays listed.
+     - ``macro.idd_ma`` (transistor part only so far), listed in signoff/pending.
+   * - R6
+     - One delay table for all eight model gates makes every model instance identical, so
+       the code spread reads near zero.
+     - serious
+     - A spread bench measures eight gates in one deck under mismatch and feeds per-gate
+       delays to the model.
+     - Not built yet, listed in signoff/pending.
+   * - R7
+     - A 30-sample sigma spreads by about 13 %, so a true 1.06 % fails 1.2 % with 14 %
+       probability.
+     - serious
+     - The design target is a true period sigma of 0.9 % or less.
+     - ``ring.period_ns`` over 30 fixed seeds (locked ``period_sigma``). The 300-sample
+       run at tt is not run yet, listed in signoff/pending.
+   * - R8
+     - A long-channel reset chain erodes the process ratio below 1.2.
+     - serious
+     - Every device in the gate is at the minimum length of 0.13 um and no resistor sets
+       a delay, so every path scales with the core transistors.
+     - ``process_ratio`` goal from ``ring.period_ns`` at ss and ff, 1.2 V and 27 C.
+   * - R9
+     - The extracted gate behind the slope row had no DRC or LVS.
+     - minor
+     - pulse_gate gets its own configuration of kind analog once drawn.
+     - Not built yet, listed in signoff/pending.
+   * - R10
+     - Passives against transistors (ss with bcs, ff with wcs) was missing from the
+       crossings.
+     - minor
+     - Added to the crossing runs.
+     - Not run yet, listed in signoff/pending.
+   * - R11
+     - A dead ring hangs the conversion or returns a stale code.
+     - minor
+     - The reference side waits for the window to be seen high and then low, and gives
+       up after 8 reference cycles with stall set, code 0, ring_en low and done high.
+     - Testbench cases with ctr_clk stopped mid-window, stopped before the window and
+       never started, in both windows, each followed by a good conversion.
+   * - R12
+     - The model ignored the tap load on stage 7.
+     - minor
+     - The model bench is to sweep a second table with the tap load.
+     - Not built yet, listed in signoff/pending.
+   * - R13
+     - The two pulses' offsets after an impulse differ for hundreds of passages at steep
+       slopes.
+     - minor
+     - The impulse bench records 20 laps after the impulse before it measures.
+     - ``impulse.ratio`` at every corner.
+   * - S1
+     - With pulses that share nothing, the mean of the two pulses' offsets is 0.5 of the
+       one-pulse offset, so the impulse row could not tell a sharing ring from one that
+       does not share.
+     - serious
+     - The two-pulse offset is the larger of the two pulses' offsets, measured a fixed
+       number of laps after the impulse.
+     - ``tests/test_impulse.py`` (one pulse displaced by 10 ps, the other by 0, in both
+       orders, gives a ratio of 1.0), ``impulse.ratio``.
+   * - S2
+     - The start, done and stall handshake allowed a stale code to be read, a held start
+       to convert twice, and a stall without done.
+     - serious
+     - start acts on its rising edge, start and wsel are held three clk_ref cycles, done
+       falls within those three cycles and rises again on completion or stall.
+     - Testbench handshake cases (stale done after wsel change, held start, done after
+       stall).
