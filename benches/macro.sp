@@ -1,4 +1,5 @@
 braidmon macro: whole macro on transistors with the counter co-simulated, 16-cycle window
+.include $ROOT/cells/ring_core.spice
 .include $ROOT/cells/braidmon.spice
 
 * supply ramps up from zero, so no operating point is solved through the latches

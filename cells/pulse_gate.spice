@@ -5,31 +5,31 @@
 * The gate device g is driven by the reset node r, so the input path opens only as the
 * gate recovers. A pulse that arrives early meets a weak pull-down and a reset device that
 * is still on, and leaves late: this is the repulsive region.
-XMNIN x in g vss sg13_lv_nmos w=1.69u l=0.13u ; small next to g and foot, so in sets the delay
-XMNINJ x inj g vss sg13_lv_nmos w=1.69u l=0.13u ; same as in, so injected stages fire like the others
-XMNG g r f vss sg13_lv_nmos w=5.72u l=0.13u ; wide, nearly out of the way once r is high
-XMNF f en vss vss sg13_lv_nmos w=7.8u l=0.13u ; foot and threshold control, off when en is low
+XMNIN x in g vss sg13_lv_nmos w=1.27u l=0.13u ; small next to g and foot, so in sets the delay
+XMNINJ x inj g vss sg13_lv_nmos w=1.27u l=0.13u ; same as in, so injected stages fire like the others
+XMNG g r f vss sg13_lv_nmos w=4.72u l=0.13u ; wide, nearly out of the way once r is high
+XMNF f en vss vss sg13_lv_nmos w=7.6u l=0.13u ; foot and threshold control, off when en is low
 
 * keeper loop
-XMPK xb x vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-XMNK xb x vss vss sg13_lv_nmos w=2u l=0.13u ; fast xb rise starts the reset early
+XMPK xb x vdd vdd sg13_lv_pmos w=1.44u l=0.13u
+XMNK xb x vss vss sg13_lv_nmos w=1.56u l=0.13u ; fast xb rise starts the reset early
 XMPH x xb vdd vdd sg13_lv_pmos w=0.32u l=0.13u ; weak hold, a small share of the pull-down
 
 * reset chain, state control
-XMNR r xb vss vss sg13_lv_nmos w=3u l=0.13u ; pulls r down within a gate delay of firing
+XMNR r xb vss vss sg13_lv_nmos w=3.37u l=0.13u ; pulls r down within a gate delay of firing
 XMPR r xb vdd vdd sg13_lv_pmos w=1.11u l=0.13u ; r recovery ramp into cr sets the length of the repulsive region
-XCR r vss cap_cmim w=1.95u l=1.95u
+XCR r vss cap_cmim w=3.3u l=3.3u
 XMPRST x r vdd vdd sg13_lv_pmos w=2u l=0.13u ; reset pull-up, weaker than the input stack at full drive
 
 * pulse width
-XMPE e x vdd vdd sg13_lv_pmos w=0.55u l=0.13u ; slow e rise sets the output pulse width
-XMNE e x vss vss sg13_lv_nmos w=1.53u l=0.13u ; fast e fall releases the output as soon as x recovers
+XMPE e x vdd vdd sg13_lv_pmos w=0.43u l=0.13u ; slow e rise sets the output pulse width
+XMNE e x vss vss sg13_lv_nmos w=1.79u l=0.13u ; fast e fall releases the output as soon as x recovers
 
 * output buffer, out = NOR(x, e)
 * e is on the top device, so the rising output does not couple back into the weakly driven e.
-XMPO1 o1 e vdd vdd sg13_lv_pmos w=4.4u l=0.13u
-XMPO2 out x o1 vdd sg13_lv_pmos w=4.4u l=0.13u
-XMNO1 out x vss vss sg13_lv_nmos w=0.65u l=0.13u
+XMPO1 o1 e vdd vdd sg13_lv_pmos w=4.84u l=0.13u
+XMPO2 out x o1 vdd sg13_lv_pmos w=4.84u l=0.13u
+XMNO1 out x vss vss sg13_lv_nmos w=0.78u l=0.13u
 XMNO2 out e vss vss sg13_lv_nmos w=0.41u l=0.13u
 XCO out vss cap_cmim w=1.14u l=1.14u ; output load, with the next input it sets the forward delay
 .ends pulse_gate

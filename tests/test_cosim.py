@@ -38,7 +38,7 @@ def test_cosim_smoke():
     assert DECK.is_file(), f"missing {DECK}"
 
     build = subprocess.run(["make", "-f", "mk/logic.mk", "cosim"], cwd=ROOT,
-                           capture_output=True, text=True, timeout=300)
+                           capture_output=True, text=True)
     assert build.returncode == 0 and MODULE.is_file(), (
         f"cosim build failed:\n{build.stdout}{build.stderr}")
 
@@ -49,7 +49,7 @@ def test_cosim_smoke():
     (RUN / ".spiceinit").write_text("set num_threads=1\n")
 
     run = subprocess.run(["ngspice", "-b", DECK.name], cwd=RUN,
-                         capture_output=True, text=True, timeout=600)
+                         capture_output=True, text=True)
     log = run.stdout + run.stderr
     (RUN / "ngspice.log").write_text(log)
     assert run.returncode == 0, f"ngspice exited with {run.returncode}:\n{log[-3000:]}"

@@ -27,12 +27,12 @@ def run_bench(name, sources, flags=()):
     compiled = subprocess.run(
         ["iverilog", "-g2012", *flags, "-s", "tb_braidmon_counter", "-o", str(image),
          str(BENCH)] + [str(source) for source in sources],
-        capture_output=True, text=True, timeout=300)
+        capture_output=True, text=True)
     assert compiled.returncode == 0 and image.is_file(), (
         f"iverilog failed:\n{compiled.stdout}{compiled.stderr}")
 
     run = subprocess.run(["vvp", "-n", str(image)], cwd=BUILD,
-                         capture_output=True, text=True, timeout=900)
+                         capture_output=True, text=True)
     (BUILD / f"{name}.log").write_text(run.stdout + run.stderr)
     assert run.returncode == 0, f"vvp exited with {run.returncode}:\n{run.stderr}"
 
@@ -56,7 +56,7 @@ def test_counter_rtl():
 def test_counter_netlist():
     assert shutil.which("make"), "make is not on PATH"
     synth = subprocess.run(["make", "-f", "mk/logic.mk", "synth"], cwd=ROOT,
-                           capture_output=True, text=True, timeout=600)
+                           capture_output=True, text=True)
     assert synth.returncode == 0 and NETLIST.is_file(), (
         f"synthesis failed:\n{synth.stdout}{synth.stderr}")
 

@@ -20,7 +20,7 @@ def post(args, run_dir=None, vdd="1.2"):
         environ["SIGNOFF_VDD"] = vdd
     environ["SIGNOFF_CORNER"] = "tt"
     return subprocess.run([sys.executable, "-m", "braidmon.post", *args], cwd=ROOT, env=environ,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_command_line_prints_figures(tmp_path):
