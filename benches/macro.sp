@@ -34,7 +34,7 @@ aout [code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d co
 .model to_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p
 
 .options method=gear reltol=1e-4 itl1=500 gminsteps=20
-.tran 5p 360n 0 5p uic
+.tran 5p 450n 0 5p uic
 
 .control
 set num_threads=1

@@ -35,7 +35,7 @@ XIG 0 inj en_buf iout vdd 0 pulse_gate
 XIGL iout 0 en_buf inext vdd 0 pulse_gate
 
 .options method=gear reltol=1e-4 itl1=500 gminsteps=20
-.tran 2p 4n uic
+.tran 2p 4.6n uic
 
 .control
 set num_threads=1
@@ -62,22 +62,32 @@ let d0_ps = d0*1e12
 echo "d0_ps" > injection.csv
 echo "$&d0_ps" >> injection.csv
 
-* separation sweep
+* isolated delay, which scales the sweep to the corner
+meas tran d_iso trig v(b) val=$half td=1.8n rise=1 targ v(out) val=$half td=1.8n rise=1
+set d_iso_s = $&d_iso
+
+* separation sweep, in multiples of the isolated delay, finest around the stable point
 echo "s_ps,d_ps" > separation.csv
-foreach s_ps 150 170 190 210 230 250 270 290 310 330 350 375 400 425 450 475 500 525 550 600 650 700 800 1000 1500
+foreach k 1.6 1.9 2.2 2.5 2.7 2.9 3.1 3.3 3.5 3.65 3.8 3.95 4.1 4.25 4.4 4.55 4.7 4.85 5.0 5.2 5.4 5.7 6.0 6.5 7.0 8.0 10.0
+  let sep_ps = floor($k*$d_iso_s*1e12 + 0.5)
+  set s_ps = $&sep_ps
   let sep_s = $s_ps*1e-12
-  alterparam sep = $&sep_s
-  reset
-  run
-  let d_second = 0
-  let d_pass = 0
-  meas tran d_second trig v(b) val=$half td=1.8n rise=2 targ v(out) val=$half td=1.8n rise=2
-  meas tran d_pass trig v(b) val=$half td=1.8n rise=2 targ v(next) val=$half td=1.8n rise=2
-  if d_pass > 0
-    let d_ps = d_second*1e12
-    echo "$s_ps,$&d_ps" >> separation.csv
-  else
-    echo "$s_ps,nan" >> separation.csv
+  let shortest = $pw_now + 40e-12
+  * a pair closer than its own width plus the edges is one pulse, so it is not swept
+  if sep_s >= shortest
+    alterparam sep = $&sep_s
+    reset
+    run
+    let d_second = 0
+    let d_pass = 0
+    meas tran d_second trig v(b) val=$half td=1.8n rise=2 targ v(out) val=$half td=1.8n rise=2
+    meas tran d_pass trig v(b) val=$half td=1.8n rise=2 targ v(next) val=$half td=1.8n rise=2
+    if d_pass > 0
+      let d_ps = d_second*1e12
+      echo "$s_ps,$&d_ps" >> separation.csv
+    else
+      echo "$s_ps,nan" >> separation.csv
+    end
   end
 end
 .endc

@@ -18,8 +18,8 @@ XMPH x xb vdd vdd sg13_lv_pmos w=0.32u l=0.13u ; weak hold, a small share of the
 * reset chain, state control
 XMNR r xb vss vss sg13_lv_nmos w=3.37u l=0.13u ; pulls r down within a gate delay of firing
 XMPR r xb vdd vdd sg13_lv_pmos w=1.11u l=0.13u ; r recovery ramp into cr sets the length of the repulsive region
-XCR r vss cap_cmim w=3.3u l=3.3u
-XMPRST x r vdd vdd sg13_lv_pmos w=2u l=0.13u ; reset pull-up, weaker than the input stack at full drive
+XCR r vss cap_cmim w=3.8u l=3.8u
+XMPRST x r vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; reset pull-up, weaker than the input stack at full drive
 
 * pulse width
 XMPE e x vdd vdd sg13_lv_pmos w=0.43u l=0.13u ; slow e rise sets the output pulse width

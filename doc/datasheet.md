@@ -1,0 +1,90 @@
+# braidmon datasheet
+
+braidmon turns the speed of a ring of pulse gates into a process code. The ring holds
+two pulses in eight gates, and each gate's delay depends on how long ago the last pulse
+passed it. Where the pulses crowd each other the gates slow down, so the two pulses settle
+half a ring apart and a timing disturbance of one is shared with the other. Stage 7 feeds a
+tap buffer and a TSPC divide-by-16 prescaler, and the counter counts the prescaler output
+over 16 or 256 cycles of the 100 MHz reference.
+
+## Pins
+
+| Pin | Dir | Description |
+|---|---|---|
+| clk_ref | in | 100 MHz reference clock |
+| rst_n | in | asynchronous reset, low active |
+| start | in | a rising edge starts a conversion; hold start and wsel for three clk_ref cycles |
+| wsel | in | window of 16 (0) or 256 (1) reference cycles |
+| code[9:0] | out | ctr_clk edges counted in the window, held until the next conversion |
+| done | out | falls within three clk_ref cycles of start, rises when code is valid or on stall |
+| overflow | out | the count passed 1023, code saturates |
+| stall | out | the ring gave no counter clock, code is 0 |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Conversion
+
+A rising edge on start raises ring_en. The injector fires one pulse into stages 0 and 4
+at the same instant, so the ring starts at its stable spacing. The counter first clears its
+ctr_clk-domain count through a request and acknowledge pair, which needs the ring to be
+running, and then opens the window. Every ctr_clk edge at which the synchronised window is
+high is counted. The closed window is synchronised back, the code is captured, done rises
+and ring_en falls. A 16-cycle conversion takes about 30 reference cycles and a 256-cycle
+one about 270. If the window is not seen high and then low in the counter domain within 8
+reference cycles of its close, the conversion ends with stall set and code 0.
+
+The code is about window / (8 T), where T is the ring period. At tt the ring runs at
+0.76 ns, so a 16-cycle window gives a code near 26.
+
+## Characteristics
+
+CHARACTERISTICS_TABLE
+
+## The pulse gate
+
+The gate follows the pulse gate with separate state-control and pulse-width paths of
+Pulse Ring Oscillator Tuning via Pulse Dynamics (section II-D). A rising input pulls the
+critical node Vcrit (x) down through the input device, the gate device and the foot. The
+output NOR turns x falling into an output pulse, whose width is set by the slow rise of e,
+the pulse-width inverter. The keeper inverter drives xb, which pulls the reset node r down.
+r turns on the reset device, which restores x, and closes the gate device, so a second
+pulse cannot fire the gate until r has come back up. r recovers through a small PMOS into a
+MIM capacitor. A pulse that arrives while r is still recovering meets a weak input path and
+a reset device that is still on, so it leaves late. That is the repulsive region.
+
+| Device | Function | Size (um) |
+|---|---|---|
+| MNIN, MNINJ | input and injection pull-down | 1.27 / 0.13 each |
+| MNG | gate device, driven by r | 4.72 / 0.13 |
+| MNF | foot and threshold control, driven by en | 7.6 / 0.13 |
+| MPK, MNK | keeper and reset inverter x to xb | 1.44, 1.56 / 0.13 |
+| MPH | hold PMOS of the half keeper | 0.32 / 0.13 |
+| MNR, MPR | reset node r driver | 3.37, 1.11 / 0.13 |
+| CR | reset ramp capacitor, cap_cmim | 3.3 x 3.3 |
+| MPRST | reset pull-up on x | 2 / 0.13 |
+| MPE, MNE | pulse-width inverter x to e | 0.43, 1.79 / 0.13 |
+| MPO1, MPO2, MNO1, MNO2 | output NOR of x and e | 4.84, 4.84, 0.78, 0.41 / 0.13 |
+| CO | output load, cap_cmim | 1.14 x 1.14 |
+
+### What changed from the published gate
+
+In the published gate the threshold control is an element of its own, the reset loop
+sets where the curve lies along the separation axis, and the PMOS to NMOS ratio at Vcrit
+sets the delay and the slope of region 2. Here every device is an sg13_lv transistor of a
+single threshold at minimum length, at 1.2 V, in 16 transistors. Four things changed:
+
+- The threshold control is the foot device driven by the buffered enable at full swing,
+  not a separate control level. With a single threshold there is no second device type to
+  move Vcrit's trip point, so the trip point is set by the ratio of the input stack to the
+  reset and hold PMOS.
+- The input stack has a gate device driven by the reset node. At 1.2 V the output pulse
+  must be about two gate delays wide for the prescaler, and with a plain input stack the
+  incoming pulse held Vcrit low until it ended, so the rejection edge followed the pulse
+  width and the first lap after injection failed. The gate device opens the input path as
+  soon as the reset starts.
+- The reset timing is a PMOS charging a MIM capacitor instead of a chain of inverters. A
+  chain long enough for the recovery did not fit into 16 transistors beside the gate
+  device, and a poly resistor, which was tried, does not track the transistors over the
+  corners. The capacitor ramp keeps every path on core devices at minimum length, so the
+  ring follows the process (the slow-to-fast period ratio stays well above 1.2).
+- The keeper is a half keeper (hold PMOS only), because the gate device makes the hold
+  NMOS unnecessary and its transistor was needed for the gate device.
