@@ -2,7 +2,7 @@ braidmon impulse: phase offset from a supply impulse into one stage, two-pulse r
 * Both rings are bench circuits built from the product pulse gate and injector, so that
 * stage 2 of each can take its supply through its own source impedance.
 
-.param t_a=1 t_b=1 dip=0.1
+.param t_a=1 t_b=1 dip=0.3
 
 * supply ramps up from zero, so no operating point is solved through the latches
 Vdd vdd 0 pwl(0 0 1n {vdd})
@@ -58,7 +58,7 @@ Cw_b1 b1 0 2f
 Cw_b2 b2 0 2f
 Cw_b3 b3 0 3f
 
-* stage 2 supplies, each through 50 ohm, with the same 40 ps dip
+* stage 2 supplies, each through 50 ohm, with the same 300 mV, 40 ps dip
 Vsa sa 0 pwl(0 {vdd} {t_a} {vdd} {t_a+20p} {vdd-dip} {t_a+40p} {vdd})
 Rsa sa vda 50
 Vsb sb 0 pwl(0 {vdd} {t_b} {vdd} {t_b+20p} {vdd-dip} {t_b+40p} {vdd})
@@ -69,15 +69,18 @@ Rsb sb vdb 50
 
 .control
 set num_threads=1
-save v(a1) v(a7) v(b1) v(b3)
+save v(a1) v(a2) v(a7) v(b1) v(b2) v(b3)
 
-* find the same pulse phase in both rings, the first stage-2 input edge after 40 ns
+* the same pulse phase in both rings: the dip bottoms halfway between stage 2's input
+* and output edges of the first pulse after 40 ns
 run
 let vh = @vlevel[dc]/2
-meas tran t_a_edge when v(a1)=$&vh rise=1 from=40n
-meas tran t_b_edge when v(b1)=$&vh rise=1 from=40n
-let t_a_hit = t_a_edge + 20e-12
-let t_b_hit = t_b_edge + 20e-12
+meas tran t_a_in when v(a1)=$&vh rise=1 from=40n
+meas tran t_a_out when v(a2)=$&vh rise=1 from=$&t_a_in
+meas tran t_b_in when v(b1)=$&vh rise=1 from=40n
+meas tran t_b_out when v(b2)=$&vh rise=1 from=$&t_b_in
+let t_a_hit = (t_a_in + t_a_out)/2 - 20e-12
+let t_b_hit = (t_b_in + t_b_out)/2 - 20e-12
 alterparam t_a = $&t_a_hit
 alterparam t_b = $&t_b_hit
 reset

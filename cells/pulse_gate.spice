@@ -2,9 +2,9 @@
 .subckt pulse_gate in inj en out vdd vss
 
 * input pull-down at Vcrit (node x)
-* The gate device g is driven by the reset node r, so the input path opens only as the
-* gate recovers. A pulse that arrives early meets a weak pull-down and a reset device that
-* is still on, and leaves late: this is the repulsive region.
+* The gate device is driven by the reset node r, so the input path closes when the gate
+* fires and opens again as r recovers. A pulse that arrives early meets a weak pull-down
+* and a reset device that is still on, and leaves late. That is the repulsive region.
 XMNIN x in g vss sg13_lv_nmos w=1.27u l=0.13u ; small next to g and foot, so in sets the delay
 XMNINJ x inj g vss sg13_lv_nmos w=1.27u l=0.13u ; same as in, so injected stages fire like the others
 XMNG g r f vss sg13_lv_nmos w=4.72u l=0.13u ; wide, nearly out of the way once r is high
@@ -27,9 +27,9 @@ XMNE e x vss vss sg13_lv_nmos w=1.79u l=0.13u ; fast e fall releases the output 
 
 * output buffer, out = NOR(x, e)
 * e is on the top device, so the rising output does not couple back into the weakly driven e.
-XMPO1 o1 e vdd vdd sg13_lv_pmos w=4.84u l=0.13u
+XMPO1 o1 e vdd vdd sg13_lv_pmos w=4.84u l=0.13u ; series pair sized for the next input and the output load
 XMPO2 out x o1 vdd sg13_lv_pmos w=4.84u l=0.13u
-XMNO1 out x vss vss sg13_lv_nmos w=0.78u l=0.13u
-XMNO2 out e vss vss sg13_lv_nmos w=0.41u l=0.13u
+XMNO1 out x vss vss sg13_lv_nmos w=0.78u l=0.13u ; small, so it lets go quickly while x falls and out rises
+XMNO2 out e vss vss sg13_lv_nmos w=0.41u l=0.13u ; ends the pulse once e is up
 XCO out vss cap_cmim w=1.14u l=1.14u ; output load, with the next input it sets the forward delay
 .ends pulse_gate

@@ -3,8 +3,8 @@ Design review findings
 
 The plan was reviewed against the specification before design work started, and again
 later by a second reading. The table keeps every finding that held, with the fix taken and
-the bench, test or run that covers it. Figures quoted here come from the runs named in
-the last column.
+the bench, test or run that covers it. Figures quoted here come from
+``signoff run signoff/braidmon.toml`` on the schematic netlists, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -21,16 +21,18 @@ the last column.
        (pulses = 0 in the plan's example at tt).
      - serious
      - Project rule D0 + 3 D∞ ≥ 1.2 S_r at every corner and crossing.
-     - ``separation.first_lap_margin`` (project row ``first_lap_margin``), and
-       ``enable.pulses`` and ``ring.pulses`` at every corner and sample.
+     - ``separation.first_lap_margin`` (project row ``first_lap_margin``, least 1.27 at
+       ss_cold), and ``enable.pulses`` (2 after every enable at every corner) and
+       ``ring.pulses`` (2 in every sample).
    * - R2
      - The stable point D = S/4 sits past the end of the repulsive region, so the slope
        row fails and the point moves across the kink between corners.
      - serious
      - Project rule S_2 ≥ 1.25 S*, where S_2 is the smallest separation above S* at
        which the slope is shallower than -0.15.
-     - ``separation.region_margin`` (project row ``region_margin``) and the locked
-       ``slope`` row at every corner.
+     - ``separation.region_margin`` (project row ``region_margin``, 1.05 to 1.09, unmet and
+       listed in signoff/pending with the attempts in doc/notes/pulse_gate.md) and the locked
+       ``slope`` row (-0.32 to -0.65).
    * - R3
      - The counter cleared on the edge that detected the synchronised window, so one edge
        was lost and the code read N - 1.
@@ -38,14 +40,16 @@ the last column.
      - The counter is cleared by a request and acknowledge pair before the window opens,
        and counts every ctr_clk edge at which the synchronised window is high.
      - ``tests/logic/tb_braidmon_counter.sv`` (periods 4.0, 6.4, 9.6 ns and N = 16.1,
-       16.5, 16.9 at 24 phases, both windows), ``macro.code_error`` at every corner.
+       16.5, 16.9 at 24 phases, both windows), ``macro.code_error`` at every corner (0.62
+       counts at worst).
    * - R4
      - en reaches the ring with 200 to 400 ps edges, so an injector fired from en's
        midpoint meets feet that are only partly on and may leave 0 or 1 pulses.
      - serious
      - ring_core buffers en locally and the injector is triggered from the far end of the
        buffered net after five inverter delays.
-     - ``enable`` bench: ring A driven by a kit cell with its route, ring B by a 1 ns edge.
+     - ``enable`` bench: ring A driven by a kit cell with its route, ring B by a 1 ns edge,
+       2 pulses after every enable at every corner.
    * - R5
      - idd_ma left out the counter, which draws nothing under d_cosim.
      - serious
@@ -64,14 +68,17 @@ the last column.
        probability.
      - serious
      - The design target is a true period sigma of 0.9 % or less.
-     - ``ring.period_ns`` over 30 fixed seeds (locked ``period_sigma``). The 300-sample
-       run at tt is not run yet, listed in signoff/pending.
+     - ``ring.period_ns`` over 30 fixed seeds (locked ``period_sigma``, 0.46 %). The
+       300-sample run at tt is not run yet, listed in signoff/pending.
    * - R8
      - A long-channel reset chain erodes the process ratio below 1.2.
      - serious
      - Every device in the gate is at the minimum length of 0.13 um and no resistor sets
        a delay, so every path scales with the core transistors.
-     - ``process_ratio`` goal from ``ring.period_ns`` at ss and ff, 1.2 V and 27 C.
+     - ``process_ratio`` goal from ``ring.period_ns`` at ss and ff, 1.2 V and 27 C (1.53).
+       The separation bench at ss and ff, 1.2 V and 27 C (``signoff sim
+       signoff/braidmon.toml separation --corner ss_hot,ff_cold --at vdd=1.2 --at temp=27``)
+       gives 1.47 for the forward delay D∞ and 1.57 for the recovery edge S_r.
    * - R9
      - The extracted gate behind the slope row had no DRC or LVS.
      - minor

@@ -200,3 +200,22 @@ def test_post_enable_unsettled_ring(tmp_path):
     assert [name for name, _ in figures] == ["pulses", "spacing", "pulses"]
     assert abs(figures_named(figures, "spacing")[0] - 0.5) == pytest.approx(0.14, abs=2e-3)
     assert code != 0 and "interval 2" in err and "outside" in err
+
+
+def test_post_enable_two_records(tmp_path):
+    enable_record(tmp_path / "enable.txt")
+    tap0 = two_pulse_edges(5.3e-9, 40e-9, PERIOD, 0.5)
+    ring_record(tmp_path / "enable_slow.txt", 40e-9, ring_taps(tap0, UNEQUAL),
+                extra={"v(en)": lambda time: level_wave(time, [5e-9])})
+    code, figures, err = run_post(["enable", "--record", "enable.txt", "--record", "enable_slow.txt"],
+                                  tmp_path)
+    assert code == 0, err
+    assert figures_named(figures, "pulses") == [2, 1, 0, 2]
+    assert len(figures_named(figures, "spacing")) == 2
+
+
+def test_post_enable_missing_second_record_fails(tmp_path):
+    enable_record(tmp_path / "enable.txt")
+    code, figures, err = run_post(["enable", "--record", "enable.txt", "--record", "enable_slow.txt"],
+                                  tmp_path)
+    assert code != 0 and figures == [] and "enable_slow.txt" in err

@@ -1,4 +1,4 @@
-"""Datasheet plots from the run folders of `signoff sim signoff/braidmon.toml separation`."""
+"""Datasheet plot of the separation bench, from the run folders of `signoff run signoff/braidmon.toml`."""
 
 import csv
 import sys
@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[2]
-RUNS = ROOT / "build" / "signoff" / "braidmon.sim.separation" / "spec" / "separation"
+RUNS = ROOT / "build" / "signoff" / "braidmon" / "spec" / "separation"
 CORNERS = ["ff_cold", "tt", "ss_hot", "ss_cold"]
 
 
@@ -28,7 +28,7 @@ def main():
     for corner in CORNERS:
         path = RUNS / corner / "separation.csv"
         if not path.is_file():
-            raise SystemExit(f"missing {path}: run the separation bench first")
+            raise SystemExit(f"missing {path}: run signoff run signoff/braidmon.toml first")
         passed = [(s, d) for s, d in read_table(path) if d == d]
         axes.plot([s for s, _ in passed], [d for _, d in passed], marker=".", label=corner)
         top = max(top, max(s for s, _ in passed))

@@ -37,7 +37,32 @@ The code is about window / (8 T), where T is the ring period. At tt the ring run
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+The figures come from `signoff run signoff/braidmon.toml` on the schematic netlists, with
+the counter co-simulated in the macro bench. The supply current is that of the transistors
+only, the counter's share is still to be added.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Unit |
+|---|---|---|---|---|---|
+| Ring period, macro bench | 0.854 | 1.372 | 1.383 | 0.565 | ns |
+| Counter clock | 146 | 91 | 90 | 221 | MHz |
+| Code, 16-cycle window | 23 | 15 | 15 | 36 | counts |
+| Code error against the period | 0.41 | 0.43 | 0.53 | 0.62 | counts |
+| Supply current with the ring enabled | 2.32 | 1.30 | 1.32 | 3.90 | mA |
+| Isolated gate delay D∞ | 87.0 | 138.0 | 139.2 | 59.6 | ps |
+| Stable delay D*, separation bench | 101.4 | 164.2 | 168.2 | 66.4 | ps |
+| Slope at the stable point | -0.48 | -0.52 | -0.65 | -0.32 | |
+| Rejection edge S_r | 270 | 428 | 459 | 185 | ps |
+| First-lap margin (D0 + 3 D∞) / S_r | 1.34 | 1.35 | 1.27 | 1.33 | |
+| Region margin S_2 / S* | 1.08 | 1.09 | 1.09 | 1.05 | |
+| Start-up settling time, worst | 1.98 | 3.09 | 3.15 | 1.35 | ns |
+
+At 1.2 V and 27 C the ring runs at 1.058 ns on ss devices and 0.693 ns on ff devices, a
+process ratio of 1.53. Over 30 mismatch samples at tt the period spreads by 0.46 %
+(sigma over mean). The ring period divided by eight is a little longer than D* from the
+separation bench (106.8 against 101.4 ps at tt). The ring adds route estimates and the tap
+load on stage 7, and its pulses are shaped by the gates themselves.
+
+![Delay against separation](plots/separation.png)
 
 ## The pulse gate
 
@@ -59,8 +84,8 @@ a reset device that is still on, so it leaves late. That is the repulsive region
 | MPK, MNK | keeper and reset inverter x to xb | 1.44, 1.56 / 0.13 |
 | MPH | hold PMOS of the half keeper | 0.32 / 0.13 |
 | MNR, MPR | reset node r driver | 3.37, 1.11 / 0.13 |
-| CR | reset ramp capacitor, cap_cmim | 3.3 x 3.3 |
-| MPRST | reset pull-up on x | 2 / 0.13 |
+| CR | reset ramp capacitor, cap_cmim | 3.8 x 3.8 |
+| MPRST | reset pull-up on x | 1.5 / 0.13 |
 | MPE, MNE | pulse-width inverter x to e | 0.43, 1.79 / 0.13 |
 | MPO1, MPO2, MNO1, MNO2 | output NOR of x and e | 4.84, 4.84, 0.78, 0.41 / 0.13 |
 | CO | output load, cap_cmim | 1.14 x 1.14 |

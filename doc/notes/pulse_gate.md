@@ -52,22 +52,34 @@ gave a 572 ps output pulse, so a sweep with a fixed source width said little abo
 The separation bench now iterates the source width three times to the width the gate
 itself produces, and sweeps the pair with that width.
 
+## Coarse separation grid near the knee
+
+The first separation bench swept fixed separations of 20 to 50 ps steps. Near the knee
+of the curve this gave a slope of -0.186 at ff_cold, where a sweep scaled to the corner
+(multiples of the isolated delay, 0.15 D∞ apart around the stable point) gave -0.110 for
+the same gate. The bench now sweeps in multiples of the isolated delay.
+
 ## Stable point at the end of the repulsive region (open)
 
-In the separation bench the repulsive region is steep (slope near -1) and short, and the
-stable point D = S/4 lies close to its end, so the region margin S_2/S* is 1.0 to 1.1
-against the rule of 1.25. The slope row is met at every corner, with the least margin at
-ff_cold. These attempts were recorded, each through the separation bench at the four
-corners:
+In the separation bench the repulsive region is steep (slope between -0.3 and -1) and
+short, and the stable point D = S/4 lies close to its end, so the region margin S_2/S* is
+1.0 to 1.1 against the rule of 1.25. The slope row is met at every corner. These attempts
+were recorded, each through the separation bench at the four corners. Attempts 1 to 4 used
+the fixed grid and attempts 6 to 8 the scaled one.
 
-| Attempt | Change | Region margin (tt, ss_hot, ss_cold, ff_cold) | Slope at ff_cold |
-|---|---|---|---|
-| 1 | reset cap 2.79 um square | 1.00, 1.01, 1.05, 1.00 | -0.124 |
-| 2 | reset cap 3.3 um square (kept) | 1.04, 1.05, 1.10, 1.02 | -0.186 |
-| 3 | reset pull-up 0.85 um instead of 1.11 um | 1.04, 1.05, 1.12, 1.02 | -0.180 |
-| 4 | reset device 2.6 um with the 3.3 um cap | 1.00, 1.03, 1.04, 1.00 | -0.113 |
-| 5 | PMOS pull-down on r, so the input path never closes | no stable point | none |
+| Attempt | Change | Region margin (tt, ss_hot, ss_cold, ff_cold) | Slope at ff_cold | First-lap margin, least |
+|---|---|---|---|---|
+| 1 | reset cap 2.79 um square | 1.00, 1.01, 1.05, 1.00 | -0.124 | 1.46 |
+| 2 | reset cap 3.3 um square | 1.04, 1.05, 1.10, 1.02 | -0.186 | 1.36 |
+| 3 | reset pull-up 0.85 um instead of 1.11 um | 1.04, 1.05, 1.12, 1.02 | -0.180 | 1.36 |
+| 4 | reset device 2.6 um with the 3.3 um cap | 1.00, 1.03, 1.04, 1.00 | -0.113 | 1.37 |
+| 5 | PMOS pull-down on r, so the input path never closes | no stable point | none | none |
+| 6 | reset cap 3.8 um square | 1.05, 1.07, 1.08, 1.01 | -0.165 | 1.27 |
+| 7 | reset cap 4.3 um square | 1.08, 1.09, 1.11, 1.04 | -0.245 | 1.19 |
+| 8 | reset cap 3.8 um square, reset device 1.5 um (kept) | 1.08, 1.09, 1.09, 1.05 | -0.320 | 1.27 |
 
-A longer region needs the extra delay to fall linearly with separation over a few hundred
+A larger cap lengthens the recovery and moves the stable point up the steep part, which
+steepens the slope but costs first-lap margin, and the region margin grows only slowly. A
+longer region needs the extra delay to fall linearly with separation over a few hundred
 picoseconds, where this gate gives a steep fall followed by a sharp knee. The row stays in
 signoff/pending.
