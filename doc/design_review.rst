@@ -106,8 +106,10 @@ the bench, test or run that covers it. Figures quoted here come from
      - The two pulses' offsets after an impulse differ for hundreds of passages at steep
        slopes.
      - minor
-     - The impulse bench records 20 laps after the impulse before it measures.
-     - ``impulse.ratio`` at every corner.
+     - The impulse bench skips 20 laps after the impulse before it measures, and hits both
+       rings halfway between stage 2's input and output edges, so the phase is the same at
+       every corner.
+     - ``impulse.ratio`` at every corner (0.47 to 0.56).
    * - S1
      - With pulses that share nothing, the mean of the two pulses' offsets is 0.5 of the
        one-pulse offset, so the impulse row could not tell a sharing ring from one that

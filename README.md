@@ -39,7 +39,7 @@ and ff_cold (1.32 V, -40 C).
 | period_sigma, 30 seeds | at most 1.2 % | 0.46 % | tt | schematic |
 | matching_spacing, 30 seeds | 0.40 to 0.60 | 0.5000 | tt | schematic |
 | process_ratio, ss over ff at 1.2 V, 27 C | at least 1.2 | 1.53 (1.058 / 0.693 ns) | ss, ff | schematic |
-| impulse_ratio | at most 0.7 | 0.66 | ss_cold | schematic |
+| impulse_ratio | at most 0.7 | 0.56 | ff_cold | schematic |
 | first_lap_margin (project row) | at least 1.2 | 1.27 | ss_cold | schematic |
 | region_margin (project row) | at least 1.25 | 1.05, unmet | ff_cold | schematic |
 | prescaler_ratio (project row) | exactly 16 | 16 | all | schematic |
