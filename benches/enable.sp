@@ -30,8 +30,18 @@ XLB ctrb_in ctrb vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(a_en) v(xra.s0) v(xra.s1) v(xra.s2) v(xra.s3) v(xra.s4) v(xra.s5) v(xra.s6) v(a_s7) v(b_en) v(xrb.s0) v(xrb.s1) v(xrb.s2) v(xrb.s3) v(xrb.s4) v(xrb.s5) v(xrb.s6) v(b_s7)
+save v(xra.en_buf) v(xra.inj) v(a_en) v(xra.s0) v(xra.s1) v(xra.s2) v(xra.s3) v(xra.s4) v(xra.s5) v(xra.s6) v(a_s7) v(b_en) v(xrb.s0) v(xrb.s1) v(xrb.s2) v(xrb.s3) v(xrb.s4) v(xrb.s5) v(xrb.s6) v(b_s7)
 run
+
+* injector lead over the buffered enable edge, ring A's first enable
+let vh = @vlevel[dc]/2
+let vlo = @vlevel[dc]*0.1
+let vhi = @vlevel[dc]*0.9
+meas tran en_edge trig v(xra.en_buf) val=$&vlo rise=1 targ v(xra.en_buf) val=$&vhi rise=1
+meas tran inj_delay trig v(xra.en_buf) val=$&vh rise=1 targ v(xra.inj) val=$&vh rise=1
+let lead = inj_delay/en_edge
+echo "injector_lead = $&lead"
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

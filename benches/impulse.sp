@@ -15,10 +15,10 @@ XEN en en_in vdd 0 sg13g2_buf_2
 Cw_en en 0 20f
 
 * two-pulse ring of eight gates
-XMPA1 aenb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMNA1 aenb en 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XMPA2 aen aenb vdd vdd sg13_lv_pmos w=6u l=0.13u
-XMNA2 aen aenb 0 0 sg13_lv_nmos w=3u l=0.13u
+XMPA1 aenb en vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNA1 aenb en 0 0 sg13_lv_nmos w=1u l=0.13u
+XMPA2 aen aenb vdd vdd sg13_lv_pmos w=12u l=0.13u
+XMNA2 aen aenb 0 0 sg13_lv_nmos w=6u l=0.13u
 Cw_aen aen 0 20f
 XAINJ aen ainj vdd 0 injector
 Cw_ainj ainj 0 5f
@@ -41,10 +41,10 @@ Cw_a6 a6 0 2f
 Cw_a7 a7 0 3f
 
 * one-pulse ring of four gates, same gates and loads
-XMPB1 benb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMNB1 benb en 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XMPB2 ben benb vdd vdd sg13_lv_pmos w=6u l=0.13u
-XMNB2 ben benb 0 0 sg13_lv_nmos w=3u l=0.13u
+XMPB1 benb en vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNB1 benb en 0 0 sg13_lv_nmos w=1u l=0.13u
+XMPB2 ben benb vdd vdd sg13_lv_pmos w=12u l=0.13u
+XMNB2 ben benb 0 0 sg13_lv_nmos w=6u l=0.13u
 Cw_ben ben 0 20f
 XBINJ ben binj vdd 0 injector
 Cw_binj binj 0 5f

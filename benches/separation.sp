@@ -24,10 +24,10 @@ Cw_out out 0 2f
 Vpen pen 0 pwl(0 0 1.5n 0 1.7n {vdd})
 Rpen pen pen1 2k
 XENB1 enb pen1 vdd 0 sg13g2_buf_2
-XMPE1 enbb enb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMNE1 enbb enb 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XMPE2 en_buf enbb vdd vdd sg13_lv_pmos w=6u l=0.13u
-XMNE2 en_buf enbb 0 0 sg13_lv_nmos w=3u l=0.13u
+XMPE1 enbb enb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNE1 enbb enb 0 0 sg13_lv_nmos w=1u l=0.13u
+XMPE2 en_buf enbb vdd vdd sg13_lv_pmos w=12u l=0.13u
+XMNE2 en_buf enbb 0 0 sg13_lv_nmos w=6u l=0.13u
 Cw_en en_buf 0 20f
 XINJ en_buf inj vdd 0 injector
 Cw_inj inj 0 5f

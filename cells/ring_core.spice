@@ -2,10 +2,10 @@
 .subckt ring_core en s7 vdd vss
 
 * enable buffer
-XMPE1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ; small input, one kit-cell load
-XMNE1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMPE2 en_buf enb vdd vdd sg13_lv_pmos w=6u l=0.13u ; eight feet plus route in about 35 ps
-XMNE2 en_buf enb vss vss sg13_lv_nmos w=3u l=0.13u
+XMPE1 enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ; input stays a light load for the kit cell
+XMNE1 enb en vss vss sg13_lv_nmos w=1u l=0.13u
+XMPE2 en_buf enb vdd vdd sg13_lv_pmos w=12u l=0.13u ; eight feet of 7.6 um and the route, about 120 fF
+XMNE2 en_buf enb vss vss sg13_lv_nmos w=6u l=0.13u
 Cw_en en_buf vss 20f ; route around the ring, estimate until drawn
 
 * ring

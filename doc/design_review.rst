@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed against the specification before design work started, and again
-later by a second reading. The table keeps every finding that held, with the fix taken and
-the bench, test or run that covers it. Figures quoted here come from
+The findings below came from two readings of the plan against the specification, made by
+reading and calculation, without circuit simulation. The table keeps every finding
+that held, with the fix taken and the bench, test or run that covers it. R1 to R13 are from
+the first reading and S1 and S2 from the second. Figures quoted here come from
 ``signoff run signoff/braidmon.toml`` on the schematic netlists, unless another run is named.
 
 .. list-table::
@@ -31,7 +32,7 @@ the bench, test or run that covers it. Figures quoted here come from
      - Project rule S_2 ≥ 1.25 S*, where S_2 is the smallest separation above S* at
        which the slope is shallower than -0.15.
      - ``separation.region_margin`` (project row ``region_margin``, 1.05 to 1.09, unmet and
-       listed in signoff/pending with the attempts in doc/notes/pulse_gate.md) and the locked
+       listed in signoff/pending with the attempts in doc/notes/ring.md) and the locked
        ``slope`` row (-0.32 to -0.65).
    * - R3
      - The counter cleared on the edge that detected the synchronised window, so one edge
@@ -46,10 +47,14 @@ the bench, test or run that covers it. Figures quoted here come from
      - en reaches the ring with 200 to 400 ps edges, so an injector fired from en's
        midpoint meets feet that are only partly on and may leave 0 or 1 pulses.
      - serious
-     - ring_core buffers en locally and the injector is triggered from the far end of the
-       buffered net after five inverter delays.
+     - ring_core buffers en locally (a 12 um PMOS drives the eight feet) and the injector
+       is triggered from the buffered net through eleven inverters, so the pulse starts
+       three or more buffered edge times after the feet turn on. Five inverters and a 6 um
+       buffer, the first cut, gave about one edge time (176 ps against a 202 ps edge at tt),
+       and the ring still started, but without the margin asked for.
      - ``enable`` bench: ring A driven by a kit cell with its route, ring B by a 1 ns edge,
-       2 pulses after every enable at every corner.
+       2 pulses after every enable at every corner, and the project row ``injector_lead``
+       (at least 3 edge times).
    * - R5
      - idd_ma left out the counter, which draws nothing under d_cosim.
      - serious

@@ -1,4 +1,4 @@
-# Pulse gate: failures met in the first cut
+# Ring and pulse gate: failures met in the first cut
 
 Each entry gives what was seen, why, and what the circuit or bench does now. The runs
 were scratch sweeps of one gate driven by shaped pulse pairs, and the project benches
@@ -44,6 +44,16 @@ The first injector drove a 1.5 um inj device from a NOR with a 3 um PMOS stack. 
 reached only 0.86 V and pulled Vcrit down to 0.8 V, so the ring never started. The pulse
 former now has a 6 um PMOS stack and the inj devices are as wide as the input devices, so
 an injected stage fires like any other.
+
+## Injector close behind a slow enable edge
+
+The first enable buffer (6 um PMOS) drove the eight 7.6 um feet and the route with a
+202 ps edge at tt, and the injector, five inverters behind it, fired 176 ps after that edge
+ended. The ring started at every corner, but the pulse came about one edge time after the
+feet turned on, where three were planned. The buffer is now twice as wide (126 ps edge at
+tt) and the injector has eleven trigger inverters, so the pulse comes 3.35 edge times after
+the buffered edge at tt, 3.1 at ff_cold and 4.1 at ss_cold (scratch runs of ring_core with
+the kit cell driving en). The enable bench prints this lead as a project row.
 
 ## Separation sweep with a fixed input width
 
