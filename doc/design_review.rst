@@ -114,7 +114,7 @@ the first reading and S1 and S2 from the second. Figures quoted here come from
      - The impulse bench skips 20 laps after the impulse before it measures, and hits both
        rings halfway between stage 2's input and output edges, so the phase is the same at
        every corner.
-     - ``impulse.ratio`` at every corner (0.47 to 0.56).
+     - ``impulse.ratio`` at every corner (0.47 to 0.51).
    * - S1
      - With pulses that share nothing, the mean of the two pulses' offsets is 0.5 of the
        one-pulse offset, so the impulse row could not tell a sharing ring from one that

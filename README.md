@@ -32,17 +32,18 @@ and ff_cold (1.32 V, -40 C).
 | code_error | at most 1 count | 0.62 | ff_cold | schematic, counter in d_cosim |
 | counter_clock | at most 250 MHz | 221 | ff_cold | schematic |
 | supply_current | at most 3 mA | 2.32, transistors only | tt | schematic |
-| spacing after every enable | 0.42 to 0.58 | 0.4999 to 0.5001 | all | schematic |
+| spacing after every enable | 0.42 to 0.58 | 0.49995 to 0.50008 | all | schematic |
 | startup_pulses | exactly 2 | 2 | all | schematic |
-| startup_settle | at most 20 ns | 3.15 | ss_cold | schematic |
+| startup_settle | at most 20 ns | 3.27 | ss_cold | schematic |
 | slope at the stable point | -1.0 to -0.15 | -0.32 to -0.65 | ff_cold, ss_cold | schematic |
 | period_sigma, 30 seeds | at most 1.2 % | 0.46 % | tt | schematic |
 | matching_spacing, 30 seeds | 0.40 to 0.60 | 0.5000 | tt | schematic |
 | process_ratio, ss over ff at 1.2 V, 27 C | at least 1.2 | 1.53 (1.058 / 0.693 ns) | ss, ff | schematic |
-| impulse_ratio | at most 0.7 | 0.56 | ff_cold | schematic |
+| impulse_ratio | at most 0.7 | 0.51 | ss_cold | schematic |
 | first_lap_margin (project row) | at least 1.2 | 1.27 | ss_cold | schematic |
 | region_margin (project row) | at least 1.25 | 1.05, unmet | ff_cold | schematic |
 | prescaler_ratio (project row) | exactly 16 | 16 | all | schematic |
+| injector_lead (project row) | at least 3 en edge times | 3.10 | ff_cold | schematic |
 | model_agreement, code_spread, logic, flow rows | | not built | | |
 
 The rows that are not met or not built yet are listed with their reasons in

@@ -53,8 +53,10 @@ only, the counter's share is still to be added.
 | Slope at the stable point | -0.48 | -0.52 | -0.65 | -0.32 | |
 | Rejection edge S_r | 270 | 428 | 459 | 185 | ps |
 | First-lap margin (D0 + 3 D∞) / S_r | 1.34 | 1.35 | 1.27 | 1.33 | |
+| Impulse ratio, two-pulse over one-pulse ring | 0.47 | 0.49 | 0.51 | 0.50 | |
 | Region margin S_2 / S* | 1.08 | 1.09 | 1.09 | 1.05 | |
-| Start-up settling time, worst | 1.98 | 3.09 | 3.15 | 1.35 | ns |
+| Start-up settling time, worst | 2.06 | 3.22 | 3.27 | 1.39 | ns |
+| Injector lead over the buffered en edge | 3.35 | 3.70 | 4.13 | 3.10 | edge times |
 
 At 1.2 V and 27 C the ring runs at 1.058 ns on ss devices and 0.693 ns on ff devices, a
 process ratio of 1.53. Over 30 mismatch samples at tt the period spreads by 0.46 %
