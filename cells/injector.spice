@@ -4,8 +4,8 @@
 * trigger delay, eleven stages
 * The pulse must start well after the buffered en has turned the feet on, so eleven
 * inverters stand before the pulse former, three or more buffered en edge times.
-XMPT1 d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMNT1 d1 en vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMPT1 d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; near-minimum stages, delay per stage tracks the core devices
+XMNT1 d1 en vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum width, a light load on the far end of en_buf
 XMPT2 d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNT2 d2 d1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPT3 d3 d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -31,7 +31,7 @@ XMNT11 d11 d10 vss vss sg13_lv_nmos w=0.15u l=0.13u
 * Three more inverters set the pulse width, no wider than a gate's own output pulse. The
 * gate device of each pulse gate closes the inj path when its reset starts, so inj never
 * fights the reset.
-XMPW1 w1 d11 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMPW1 w1 d11 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; same size as the trigger stages, three give about a gate's pulse width
 XMNW1 w1 d11 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMPW2 w2 w1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMNW2 w2 w1 vss vss sg13_lv_nmos w=0.15u l=0.13u
@@ -41,8 +41,8 @@ XMNW3 w3 w2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 * pulse former, inj = NOR(d11, w3)
 * High only between d11 falling and w3 rising after an en rise. On an en fall d11
 * rises first, so no pulse is made.
-XMPA pa d11 vdd vdd sg13_lv_pmos w=6u l=0.13u
+XMPA pa d11 vdd vdd sg13_lv_pmos w=6u l=0.13u ; wide series pair, full swing on two inj devices and their route
 XMPB inj w3 pa vdd sg13_lv_pmos w=6u l=0.13u
-XMNA inj d11 vss vss sg13_lv_nmos w=1u l=0.13u
+XMNA inj d11 vss vss sg13_lv_nmos w=1u l=0.13u ; ends the pulse cleanly, no speed needed
 XMNB inj w3 vss vss sg13_lv_nmos w=1u l=0.13u
 .ends injector

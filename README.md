@@ -52,7 +52,7 @@ The rows that are not met or not built yet are listed with their reasons in
 The delay against separation of one pulse gate, from the separation bench at each corner,
 is in doc/plots/separation.png. The stable points lie where the curves cross D = S/4.
 
-| Bench | What it runs | ngspice time of the tt run (one thread, 8 runs at once) |
+| Bench | What it runs | ngspice time of its tt run in that signoff run (one thread, 8 runs at once) |
 |---|---|---|
 | separation | one gate, 27 pulse pairs | 1.6 min |
 | enable | two rings through six enable cycles | 6.9 min |

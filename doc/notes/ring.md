@@ -62,6 +62,20 @@ gave a 572 ps output pulse, so a sweep with a fixed source width said little abo
 The separation bench now iterates the source width three times to the width the gate
 itself produces, and sweeps the pair with that width.
 
+## Macro record too short for done
+
+The first macro bench ran 360 ns. With the final gate the ring is slower at tt and at the ss
+corners, the counter's clear handshake takes more ctr_clk edges to complete, and done had
+not risen by the end of the record, so the extractor failed at three corners. The record
+now runs 450 ns, and done rises at every corner.
+
+## Impulse at a fixed delay after the stage input
+
+The first impulse bench put the supply dip 20 ps after stage 2's input edge. At ss_hot the
+stage had not begun to switch by then, and both offsets were below 0.05 ps, at the level of
+the fit. The dip now bottoms halfway between stage 2's input and output edges in both
+rings, and its depth is 300 mV instead of 100 mV, which gives offsets of 1.2 to 4.7 ps.
+
 ## Coarse separation grid near the knee
 
 The first separation bench swept fixed separations of 20 to 50 ps steps. Near the knee
