@@ -64,17 +64,19 @@ itself produces, and sweeps the pair with that width.
 
 ## Macro record too short for done
 
-The first macro bench ran 360 ns. With the final gate the ring is slower at tt and at the ss
-corners, the counter's clear handshake takes more ctr_clk edges to complete, and done had
-not risen by the end of the record, so the extractor failed at three corners. The record
+The first macro bench ran 360 ns. In the first whole signoff run the ring was slower than
+in the earlier tt trial, the counter's clear handshake waits for ctr_clk edges, and done
+had not risen by the end of the record at tt, ss_hot and ss_cold, so the extractor failed
+there. The record
 now runs 450 ns, and done rises at every corner.
 
 ## Impulse at a fixed delay after the stage input
 
-The first impulse bench put the supply dip 20 ps after stage 2's input edge. At ss_hot the
-stage had not begun to switch by then, and both offsets were below 0.05 ps, at the level of
-the fit. The dip now bottoms halfway between stage 2's input and output edges in both
-rings, and its depth is 300 mV instead of 100 mV, which gives offsets of 1.2 to 4.7 ps.
+The first impulse bench started a 100 mV supply dip 20 ps after stage 2's input edge, and
+the offsets were only 0.08 to 0.65 ps. With a 300 mV dip at the same time, ss_hot gave 0.005
+and 0.046 ps, because its stage had not begun to switch 20 ps after the input edge. The
+dip now bottoms halfway between stage 2's input and output edges in both rings, at 300 mV,
+which gives offsets of 1.2 to 4.7 ps.
 
 ## Coarse separation grid near the knee
 
