@@ -1,25 +1,45 @@
 # braidmon build and checks
 
 PYTHON ?= python3
-CONFIGS := $(wildcard signoff/braidmon.toml signoff/pulse_gate.toml signoff/ring_core.toml)
+BENCH ?= ring
+CORNER ?= tt
+
+# every configuration in signoff/ but the locked limits
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+REQUIRED_CONFIGS := signoff/braidmon.toml
 
 include mk/logic.mk
+include mk/rules.mk
 
-.PHONY: all build test signoff macro check pending clean
+.PHONY: all help build test signoff sim macro check pending clean
 
 all: build
+
+help:
+	@echo "make build                      synthesise the counter and build its co-simulation module"
+	@echo "make test                       pytest: extractors, layout rules, counter testbench, co-simulation"
+	@echo "make signoff                    signoff run on every configuration in signoff/"
+	@echo "make sim BENCH=ring CORNER=tt   one bench at one corner"
+	@echo "make macro                      the whole macro at the typical corner"
+	@echo "make rules GDS=... CELL=...     own LU.b and wide-line spacing checks on a GDS"
+	@echo "make check                      test, signoff and the pending list (what CI runs)"
 
 build: synth cosim
 
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole
 signoff: build
+	@for config in $(REQUIRED_CONFIGS); do \
+	  test -f $$config || { echo "missing configuration $$config" >&2; exit 1; }; \
+	done
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+sim: build
+	signoff sim signoff/braidmon.toml $(BENCH) --corner $(CORNER)
 
 # the main job: the whole macro at the typical corner
 macro: build

@@ -17,7 +17,10 @@ XEN en en_q vdd 0 sg13g2_buf_1
 Cw_en en 0 20f
 XDUT en ctr_raw vdd 0 braidmon
 XCK ctr_clk ctr_raw vdd 0 sg13g2_buf_1
-Cw_ck ctr_clk 0 10f
+Cw_ck ctr_clk 0 20f
+* The counter clocks 15 flops on ctr_clk (clear_pipe, window_pipe, count, count_over), at
+* 2.80 fF each on the CLK pin of sg13g2_dfrbp_1 in the typical 1.2 V Liberty.
+Cw_clock_pins ctr_clk 0 42f
 
 * counter, co-simulated in Icarus
 * The bridges stand for the counter's input and output pins, with explicit delays,

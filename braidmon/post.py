@@ -7,6 +7,7 @@ import sys
 from braidmon import ExtractionError, Report
 from braidmon.impulse import post_impulse
 from braidmon.macro import post_macro
+from braidmon.prescaler import RATIO, post_prescaler
 from braidmon.ring import post_enable, post_ring
 from braidmon.separation import post_separation
 
@@ -54,6 +55,12 @@ def parser():
     macro.add_argument("--bits", type=int, default=10, help="code width (default 10)")
     macro.add_argument("--supply", action="append", metavar="COLUMN",
                        help="supply current column, repeatable (default every i(vdd...))")
+
+    prescaler = bench("prescaler", "tap buffer and prescaler in the ring and on a falling period, prescaler.txt")
+    prescaler.add_argument("--after", type=float, required=True, metavar="SECONDS",
+                           help="start of the ring part judged, once the ring and divider have settled")
+    prescaler.add_argument("--settle", type=int, default=RATIO, metavar="PULSES",
+                           help=f"pulses of the falling period left out at its start (default {RATIO})")
     return top
 
 
@@ -95,6 +102,8 @@ def run(args, environ):
     elif args.bench == "macro":
         post_macro(report, run_dir, vdd, args.window_ns, tuple(args.enabled),
                    bits=args.bits, supplies=args.supply)
+    elif args.bench == "prescaler":
+        post_prescaler(report, run_dir, vdd, args.after, settle=args.settle)
     return report
 
 

@@ -3,8 +3,9 @@
 .subckt prescaler clk out vdd vss
 
 * stage 1, clocked by the tap pulses
-* Every stage is a falling-edge TSPC flip-flop with its output fed back to D. A narrow tap pulse then
-* only has to precharge y1 and set x1, and the evaluation runs in the long low phase.
+* Every stage is a falling-edge TSPC flip-flop with its output fed back to D. The tap pulse
+* precharges y1 and sets x1, and the evaluation runs in the low phase. The ring's pulses are
+* wide, so that is the short phase (100 ps of 283 ps at ff_cold).
 XM1 x1_foot div1 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ with XM2 pulls x1 low within one 50 ps pulse
 XM2 x1 clk x1_foot vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ next to x1, so x1_foot cannot share charge into x1 in the low phase
 XM3 x1 div1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak, x1 rises only after y1 has settled
@@ -49,10 +50,10 @@ XM35 div4 y4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ as stage 2
 XM36 div4_head y4 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 $ as stage 2
 
 * stage routes
-* Each minimum cap_cmim (about 2 fF) stands for 10 to 15 um of route from one stage to the next.
-XC1 div1 vss cap_cmim w=1.14u l=1.14u
-XC2 div2 vss cap_cmim w=1.14u l=1.14u
-XC3 div3 vss cap_cmim w=1.14u l=1.14u
+* Each stands for 10 to 15 um of route from one stage to the next, estimate until drawn.
+Cw_div1 div1 vss 2.1f
+Cw_div2 div2 vss 2.1f
+Cw_div3 div3 vss 2.1f
 
 * output buffer
 XM37 out div4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeps the route load off the dynamic div4

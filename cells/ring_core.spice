@@ -2,10 +2,7 @@
 .subckt ring_core en s7 vdd vss
 
 * enable buffer
-XMPE1 enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ; input stays a light load for the kit cell
-XMNE1 enb en vss vss sg13_lv_nmos w=1u l=0.13u
-XMPE2 en_buf enb vdd vdd sg13_lv_pmos w=12u l=0.13u ; eight feet of 7.6 um and the route, about 120 fF
-XMNE2 en_buf enb vss vss sg13_lv_nmos w=6u l=0.13u
+XENB en en_buf vdd vss enable_buffer
 Cw_en en_buf vss 20f ; route around the ring, estimate until drawn
 
 * ring

@@ -1,27 +1,37 @@
 # Tap buffer and prescaler
 
-The tap buffer is two skewed inverters. The first has a strong NMOS and the second a strong PMOS, so the leading edge of the stage 7 pulse goes through fast and the pulse comes out wider than it went in (by 43 ps at ff_cold and about 110 ps at ss). Its input is 1.5 um of gate, 3.2 fF at tt, which is 1.9 times a 1 um by 0.13 um NMOS gate.
+The tap buffer is two skewed inverters. The first has a strong NMOS and the second a strong PMOS, so the leading edge of the stage 7 pulse goes through fast and the pulse comes out wider than it went in. In the ring at ff_cold the 130 ps pulse at s7 leaves the buffer about 181 ps wide (a scratch ngspice run of the ring with its tap load). Its input is 1.5 um of gate, 3.2 fF at tt, which is 1.9 times a 1 um by 0.13 um NMOS gate.
 
-The prescaler is four TSPC divide-by-two stages, each a falling-edge flip-flop with its output fed back to D, and an output inverter, 38 transistors in all. We use the falling-edge form because the tap clock is a narrow high pulse. The short high phase then only precharges y low and sets x, and the evaluation and the output swing happen in the long low phase. Stage 1 runs on the tap pulses, and stages 2 to 4 are half its width as their clocks are square waves at half the rate or less.
+The prescaler is four TSPC divide-by-two stages, each a falling-edge flip-flop with its output fed back to D, and an output inverter, 38 transistors in all. The high phase of the clock precharges y low and sets x, and the evaluation and the output swing happen in the low phase. Stage 1 runs on the tap pulses, and stages 2 to 4 are half its width as their clocks are square waves at half the rate or less. The stage routes are plain capacitors (Cw_div1 to Cw_div3, 2.1 fF each, the value of a minimum cap_cmim at tt), estimates until the cell is drawn.
 
-## Bench results
+The ring's pulses are wide, so the low phase of tap_clk is short, and it is the low phase that limits stage 1. At ff_cold tap_clk is high for 181 ps and low for 100 ps of every 283 ps.
 
-The bench derives the tap period and pulse width from the delay of reference inverters of sg13g2_inv_1 size at fanout 2 (8.7 and 1.75 delays). At every corner this is at least as fast and as narrow as the fastest tap the ring gives. The width is measured at half swing at the tap buffer input, and the narrowest pulse comes from a bisection at the same period.
+## Bench
 
-| Corner | Tap period (ps) | Pulse (ps) | Ratio | ctr_clk (MHz) | Narrowest pulse (ps) | Start pulses |
+The prescaler bench holds two circuits in one transient and writes them to prescaler.txt, and `python3 -m braidmon.post prescaler --after 12e-9` extracts the figures. Both circuits end in the tap buffer, the prescaler, an sg13g2_buf_1 and the counter clock load of the macro bench (Cw_ck 20 fF and Cw_clock_pins 42 fF).
+
+The first circuit is the ring itself, enabled through a kit buffer as in the ring bench. From 12 ns on, the extractor counts the tap pulses in every ctr_clk period (ratio), takes the shortest ctr_clk period (counter_clock_mhz) and the shortest low phase of tap_clk (ring_low_phase_ps). Every edge is taken at half supply.
+
+The second circuit drives the tap buffer from a pulse gate loaded as stage 7 is in the ring, with the tap buffer, a fourth gate and 3 fF on its output. Two more gates stand ahead of it, fed by a bench source through 1 kOhm and an inverter, so the pulse that reaches the tap has the width the gates make themselves. The gates take en through 2 kOhm from a bench source, and inj is tied low. A first run of 2.4 ns measures the loaded gate delay from one pulse (99.8 ps at tt). The main run then sends 74 pulses whose period starts at 5 gate delays and shortens by 0.03 gate delays every pulse. The pulse width stays about the same, so the low phase of tap_clk shrinks by about 3 ps a pulse at tt.
+
+The first 16 pulses are left out. After them the prescaler divides correctly as long as every stage output crosses half supply exactly once between two falls of its clock (tap_clk for stage 1, the stage before for the others) and every ctr_clk half period spans 8 tap pulses. low_phase_min_ps is the shortest low phase of tap_clk before the first pulse that breaks either rule, and low_phase_margin is ring_low_phase_ps over low_phase_min_ps. The judged pulses start above the ring's own low phase at every corner run (174 ps against 149 ps at tt).
+
+| Corner | Ring tap low phase (ps) | Shortest dividing low phase (ps) | Margin | Ratio | ctr_clk (MHz) | Run |
 |---|---|---|---|---|---|---|
-| tt | 374 | 74 | 16 | 167.0 | 41 | 4 |
-| ss_hot | 585 | 117 | 16 | 106.9 | 64 | 8 |
-| ss_cold | 587 | 118 | 16 | 106.4 | 67 | 10 |
-| ff_cold | 250 | 50 | 16 | 249.9 | 30 | 2 |
+| tt | 149.5 | 122.6 | 1.22 | 16 | 146.3 | `signoff sim signoff/braidmon.toml prescaler --corner tt` |
+| ss_hot | 246.7 | 190.6 | 1.29 | 16 | 91.1 | `signoff sim signoff/braidmon.toml prescaler --corner ss_hot` |
+| ss_cold | 248.7 | 188.8 or less | 1.32 or more | 16 | 90.4 | `signoff sim signoff/braidmon.toml prescaler --corner ss_cold` |
+| ff_cold | 100.0 | 77.8 | 1.29 | 16 | 220.8 | `signoff sim signoff/braidmon.toml prescaler --corner ff_cold` |
 
-With the period and width fixed instead, it divides by 16 at tt with 400 ps and 100 ps (156.3 MHz) and at ss_hot with 600 ps and 150 ps (104.2 MHz). Supply current of the two blocks at tt with 400 ps taps is 92 uA.
+At tt, ss_hot and ff_cold stage 2 fails first. In a low phase of 118 ps at tt, div1 only falls to 0.39 V, and stage 2, which evaluates while div1 is low, leaves div2 at 0.54 to 0.61 V. At ss_cold the gates drop pulses from a period of about 620 ps (3.8 gate delays) on, before the prescaler miscounts, so 188.8 ps is the shortest low phase the gates deliver. The extractor notes this, and the margin there is a lower bound.
+
+One run takes 46 s of CPU at tt, 47 s at ff_cold, 68 s at ss_hot and 66 s at ss_cold (one ngspice thread and the extractor).
 
 ## Failures met
 
 ### 60 ps pulses every 250 ps at the ss corners
 
-With pulses aimed at 60 ps every 250 ps (65 to 67 ps as the bench driver formed them), the divider did not divide at ss_hot or at ss_cold. A 62 ps pulse at ss_hot gave only 0.63 V of 1.08 V at the tap buffer output. On ss devices at 1.08 V an inverter of sg13g2_inv_1 size at fanout 2 takes 67 ps, longer than the pulse. With the first tap buffer the stretched tap pulse was about 150 ps wide, which left a low phase of about 100 ps. That was too short for div1 to rise through its two series PMOS, so div1 stayed between 0.6 and 0.9 V. The ring gives 120 to 180 ps pulses at ss_hot, so the bench now scales the tap period and width with the measured inverter delay, as given above.
+With pulses aimed at 60 ps every 250 ps (65 to 67 ps as the bench driver formed them), the divider did not divide at ss_hot or at ss_cold. A 62 ps pulse at ss_hot gave only 0.63 V of 1.08 V at the tap buffer output. On ss devices at 1.08 V an inverter of sg13g2_inv_1 size at fanout 2 takes 67 ps, longer than the pulse. With the first tap buffer the stretched tap pulse was about 150 ps wide, which left a low phase of about 100 ps. That was too short for div1 to rise through its two series PMOS, so div1 stayed between 0.6 and 0.9 V. The ring gives 120 to 180 ps pulses at ss_hot, so the next bench scaled the tap period and width with the measured delay of an inverter.
 
 ### Input capacitance over twice a gate input
 
@@ -29,12 +39,24 @@ With 1.84 um of input gate (1.0 um NMOS and 0.84 um PMOS) the tap buffer took 3.
 
 ### Operating point at ss_cold
 
-At ss_cold the operating point of the bench did not converge. Gmin and source stepping failed and the node voltages came back as NaN. The operating point of the ring bench fails there too, also with the prescaler taken out. Every transient of the prescaler bench now starts with uic and the tap source low for 3 ns, which is a start from an unknown idle state. At tt, ss_hot and ff_cold, where the operating point converges, the bench was also run from it and divided by 16.
+At ss_cold the operating point of the bench did not converge. Gmin and source stepping failed and the node voltages came back as NaN. The operating point of the ring bench fails there too, also with the prescaler taken out. Every transient of the prescaler bench now ramps the supply from zero and starts with uic, which is a start from an unknown idle state. At tt, ss_hot and ff_cold, where the operating point converges, the earlier bench was also run from it and divided by 16.
 
 ### Stray edges after the start
 
-After the uic start some stage nodes sit at mid levels, for example div1 at 0.57 V at tt. They settle within the first input pulses but can give one early output edge. With two trial tap buffers the first half period came out as 9 pulses at tt and 5 pulses at ss_hot, which the first version of the bench reported as ratio 17 and 13. The divider may start this way, so the bench now judges full periods only after the first 8 input pulses. It prints start_pulses, the number of input pulses up to the output edge after which every half period is 8 pulses, and this was at most 10 in every run.
+After the uic start some stage nodes sit at mid levels, for example div1 at 0.57 V at tt. They settle within the first input pulses but can give one early output edge. With two trial tap buffers the first half period came out as 9 pulses at tt and 5 pulses at ss_hot, which the first version of the bench reported as ratio 17 and 13. The divider may start this way. The earlier bench judged full periods only after the first 8 input pulses and printed start_pulses, the number of input pulses up to the output edge after which every half period is 8 pulses, which was at most 10 in every run. The present bench leaves out the first 12 ns of the ring and the first 16 pulses of the falling period.
 
 ### Reference delay under the signoff tool
 
-With sg13g2_inv_1 cells as the reference inverters, a scratch configuration of kind analog gave 37.5 ps at tt instead of 43.0 ps, because signoff puts Magic extractions of kit cells in their place for that kind. The reference inverters are now sg13_lv devices in the deck, which give 43.0 ps both in plain ngspice and under a scratch configuration of kind models.
+With sg13g2_inv_1 cells as the reference inverters, a scratch configuration of kind analog gave 37.5 ps at tt instead of 43.0 ps, because signoff puts Magic extractions of kit cells in their place for that kind. The earlier bench then built its reference inverters from sg13_lv devices in the deck, which gave 43.0 ps both in plain ngspice and under a scratch configuration of kind models. The present bench scales its sweep with the delay of the product gate instead.
+
+### Narrow pulses tested the harmless side
+
+The earlier bench fed the tap buffer from a bench source through two inverters, with 50 ps pulses every 250 ps at ff_cold (about 157 ps low), and bisected toward narrower pulses. The stages evaluate in the low phase, and the ring's pulses are wide, so that bench left the low phase longer than the ring does and never tested the short low phase. The tap buffer is now driven by pulse gates and the period shrinks instead of the width.
+
+### Stage 1 crossings alone
+
+The first extractor of the present bench judged only the div1 crossings, one per tap pulse. At tt it gave 110.7 ps and a margin of 1.35. From a low phase of about 118 ps on, div1 still crossed half supply once per pulse, but its falls ended at 0.39 to 0.51 V and stage 2 no longer switched (div2 between 0.54 and 0.61 V). The output lost its first count in the half period from pulse 33. Every stage is now judged against its own clock, which gives 122.6 ps and 1.22 at tt.
+
+### Route estimates as MIM devices
+
+The three stage routes were minimum cap_cmim devices inside the product cell, which an extraction would count a second time beside the drawn wires. They are now plain capacitors of the same value at tt, named as route estimates until the cell is drawn.
