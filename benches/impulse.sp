@@ -69,7 +69,7 @@ Rsb sb vdb 50
 
 .control
 set num_threads=1
-save v(a1) v(a2) v(a7) v(b1) v(b2) v(b3)
+save v(a1) v(a2) v(a3) v(a7) v(b1) v(b2) v(b3)
 
 * the same pulse phase in both rings: the dip bottoms halfway between stage 2's input
 * and output edges of the first pulse after 40 ns
@@ -88,6 +88,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata impulse.txt v(a7) v(b3)
+wrdata impulse.txt v(a7) v(b3) v(a3)
 .endc
 .end

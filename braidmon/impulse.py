@@ -13,6 +13,9 @@ from braidmon.wave import column, read_wrdata
 SMALLEST_OFFSET = 1e-15
 NOISE_FACTOR = 3
 
+# spacing error must stand this far above the spacing noise before the impulse
+DECAY_NOISE_FACTOR = 10
+
 
 def phase_offsets(edges, at, pulses, fit_laps=20, fit_window=None, skip_laps=20, laps=10):
     """Mean residual of each pulse after the impulse against its own line t = t0 + n T.
@@ -65,6 +68,47 @@ def phase_offsets(edges, at, pulses, fit_laps=20, fit_window=None, skip_laps=20,
     return offsets, noise
 
 
+def spacing_decay(edges, at, laps=3, noise_edges=20):
+    """Pulse separation error at one tap, laps after the impulse, over the first error it left.
+
+    Each separation (time from the other pulse's edge) is taken against the mean of its own
+    pulse's separations before the impulse. A ring whose pulses do not interact keeps its
+    error and gives 1. An error smaller than the separation noise before the impulse counts
+    as that noise, so a ring that has cleared the error reads the noise floor over the first
+    error. Returns the ratio and the first error in seconds.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if laps < 1:
+        raise ExtractionError("need at least one lap after the impulse")
+    if edges.size < 3:
+        raise ExtractionError(f"{edges.size} edges at the tap, too few for two pulses")
+    separation = np.diff(edges)
+    times = edges[1:]
+    before = np.flatnonzero(times < at)
+    if before.size < noise_edges:
+        raise ExtractionError(f"{before.size} separations before the impulse, need {noise_edges}")
+
+    # own baseline of each pulse, as the pulses alternate at the tap
+    error = np.empty_like(separation)
+    for parity in (0, 1):
+        own = before[before % 2 == parity][-(noise_edges // 2):]
+        picked = np.arange(parity, separation.size, 2)
+        error[picked] = separation[picked] - separation[own].mean()
+    noise = float(np.abs(error[before[-noise_edges:]]).max())
+
+    period = float(np.median(separation[before[-noise_edges:]])) * 2
+    first = np.flatnonzero((times >= at) & (times < at + period))
+    late = np.flatnonzero((times >= at + laps * period) & (times < at + (laps + 1) * period))
+    if first.size == 0 or late.size < 2:
+        raise ExtractionError(f"the record ends before lap {laps + 1} after the impulse")
+    error_first = float(np.abs(error[first]).max())
+    if error_first <= DECAY_NOISE_FACTOR * noise:
+        raise ExtractionError(f"the impulse leaves a separation error of {error_first * 1e12:.4f} ps, "
+                              f"within {DECAY_NOISE_FACTOR} x the noise {noise * 1e12:.4f} ps")
+    error_late = max(float(np.abs(error[late]).max()), noise)
+    return error_late / error_first, error_first
+
+
 def post_impulse(report, run_dir, vdd, at, fit_laps=20, fit_window=None, skip_laps=20, laps=10):
     data = read_wrdata(Path(run_dir) / "impulse.txt")
     time = data["time"]
@@ -92,6 +136,13 @@ def post_impulse(report, run_dir, vdd, at, fit_laps=20, fit_window=None, skip_la
         raise ExtractionError(f"one-pulse ring shows no phase offset after the impulse "
                               f"({offset_one * 1e12:.4f} ps against {noise * 1e12:.4f} ps rms timing noise)")
 
+    try:
+        decay, first = spacing_decay(rising(time, column(data, "a3"), vdd / 2), at)
+    except ExtractionError as error:
+        raise ExtractionError(f"two-pulse ring, stage 3: {error}") from None
+
     report.add("ratio", offset_two / offset_one)
     report.add("offset_two_ps", offset_two * 1e12)
     report.add("offset_one_ps", offset_one * 1e12)
+    report.add("spacing_decay", decay)
+    report.add("separation_error_ps", first * 1e12)

@@ -17,9 +17,16 @@ XMPH x xb vdd vdd sg13_lv_pmos w=0.32u l=0.13u ; weak hold, a small share of the
 
 * reset chain, state control
 XMNR r xb vss vss sg13_lv_nmos w=3.37u l=0.13u ; pulls r down within a gate delay of firing
-XMPR r xb vdd vdd sg13_lv_pmos w=1.11u l=0.13u ; r recovery ramp into cr sets the length of the repulsive region
+XMPR r xb vdd vdd sg13_lv_pmos w=1.11u l=0.13u ; r recovery ramp into cr opens the input path
 XCR r vss cap_cmim w=3.8u l=3.8u
-XMPRST x r vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; reset pull-up, weaker than the input stack at full drive
+
+* reset pull-up, lagging r
+* The pull-up gate follows r through about 7 kohm into its own gate capacitance, so the
+* pull-up lets go of x some 20 ps after the input path has opened. The fight at x then
+* lasts longer and the delay falls more gently with separation, which puts the stable
+* point on the steep part of the curve at every corner.
+XRL r rl vss rppd w=0.5u l=13u ; 50 squares, 7 kohm at tt
+XMPRST x rl vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; weaker than the input stack at full drive
 
 * pulse width
 XMPE e x vdd vdd sg13_lv_pmos w=0.43u l=0.13u ; slow e rise sets the output pulse width

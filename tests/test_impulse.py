@@ -19,7 +19,25 @@ def displaced(edges, shift):
     return edges
 
 
-def impulse_record(path, shift_a, shift_b, shift_one):
+def shared(edges, hit, error, decay):
+    """Edges after the impulse moved by half the hit, plus or minus an error that decays per lap."""
+    edges = np.array(edges)
+    after = np.flatnonzero(edges >= AT)
+    lap = np.arange(after.size)
+    edges[after] += hit / 2 + error * decay ** lap
+    return edges
+
+
+def stage3_edges(hit_b, decay, hit=10e-12):
+    """Stage 3 of the two-pulse ring: one pulse takes the hit and the spacing error decays."""
+    laps = np.arange(0.7e-9, T_END - 0.5e-9, TWO_PERIOD)
+    sign = 1 if hit_b else -1
+    pulse_a = shared(laps, hit, -sign * hit / 2, decay)
+    pulse_b = shared(laps + 0.5 * TWO_PERIOD, hit, sign * hit / 2, decay)
+    return np.concatenate([pulse_a, pulse_b])
+
+
+def impulse_record(path, shift_a, shift_b, shift_one, decay=0.1, hit=10e-12, hit_b=True):
     laps = np.arange(1.1e-9, T_END - 0.5e-9, TWO_PERIOD)
     pulse_a = displaced(laps, shift_a)
     pulse_b = displaced(laps + 0.48 * TWO_PERIOD, shift_b)
@@ -29,6 +47,7 @@ def impulse_record(path, shift_a, shift_b, shift_one):
         "time": time,
         "v(xtwo.a7)": pulse_wave(time, np.concatenate([pulse_a, pulse_b])),
         "v(xone.b3)": pulse_wave(time, one),
+        "v(xtwo.a3)": pulse_wave(time, stage3_edges(hit_b, decay, hit)),
     })
 
 
@@ -37,7 +56,8 @@ def test_one_pulse_displaced_gives_ratio_one(tmp_path, shift_a, shift_b):
     impulse_record(tmp_path / "impulse.txt", shift_a, shift_b, 10e-12)
     code, figures, err = run_post(["impulse", "--at", str(AT)], tmp_path)
     assert code == 0, err
-    assert [name for name, _ in figures] == ["ratio", "offset_two_ps", "offset_one_ps"]
+    assert [name for name, _ in figures] == ["ratio", "offset_two_ps", "offset_one_ps",
+                                             "spacing_decay", "separation_error_ps"]
     values = dict(figures)
     assert values["ratio"] == pytest.approx(1.0, abs=0.02)
     assert values["offset_two_ps"] == pytest.approx(10.0, abs=0.2)
@@ -89,3 +109,43 @@ def test_missing_tap_fails(tmp_path):
     write_wrdata(tmp_path / "impulse.txt", {"time": time, "v(xtwo.a7)": 0 * time})
     code, figures, err = run_post(["impulse", "--at", "5e-9"], tmp_path)
     assert code != 0 and "b3" in err
+
+
+# Spacing error left three laps after the impulse
+
+@pytest.mark.parametrize("hit_b", [True, False], ids=["b hit", "a hit"])
+@pytest.mark.parametrize("decay", [1.0, 0.6, 0.35])
+def test_spacing_decay_follows_the_error(tmp_path, hit_b, decay):
+    # the worst separation in lap 3 spans the hit pulse's lap 3 and the other's lap 2
+    expected = (decay ** 2 + decay ** 3) / 2
+    impulse_record(tmp_path / "impulse.txt", 10e-12, 0.0, 10e-12, decay=decay, hit_b=hit_b)
+    code, figures, err = run_post(["impulse", "--at", str(AT)], tmp_path)
+    assert code == 0, err
+    values = dict(figures)
+    assert values["spacing_decay"] == pytest.approx(expected, rel=0.15)
+    assert values["separation_error_ps"] == pytest.approx(10.0, rel=0.1)
+
+
+def test_cleared_error_reads_the_noise_floor(tmp_path):
+    impulse_record(tmp_path / "impulse.txt", 10e-12, 0.0, 10e-12, decay=0.01)
+    code, figures, err = run_post(["impulse", "--at", str(AT)], tmp_path)
+    assert code == 0, err
+    assert 0 < dict(figures)["spacing_decay"] < 0.01
+
+
+def test_no_spacing_error_fails(tmp_path):
+    impulse_record(tmp_path / "impulse.txt", 10e-12, 0.0, 10e-12, hit=0.0)
+    code, figures, err = run_post(["impulse", "--at", str(AT)], tmp_path)
+    assert code != 0 and figures == [] and "stage 3" in err
+
+
+def test_missing_stage3_column_fails(tmp_path):
+    laps = np.arange(1.1e-9, T_END - 0.5e-9, TWO_PERIOD)
+    time = time_axis(T_END, seed=5)
+    write_wrdata(tmp_path / "impulse.txt", {
+        "time": time,
+        "v(xtwo.a7)": pulse_wave(time, np.concatenate([displaced(laps, 10e-12), laps + 0.8e-9])),
+        "v(xone.b3)": pulse_wave(time, displaced(np.arange(1.3e-9, T_END - 0.5e-9, ONE_PERIOD), 10e-12)),
+    })
+    code, figures, err = run_post(["impulse", "--at", str(AT)], tmp_path)
+    assert code != 0 and figures == []

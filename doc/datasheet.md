@@ -32,8 +32,9 @@ and ring_en falls. A 16-cycle conversion takes about 30 reference cycles and a 2
 one about 270. If the window is not seen high and then low in the counter domain within 8
 reference cycles of its close, the conversion ends with stall set and code 0.
 
-The code is about window / (8 T), where T is the ring period. At tt the ring runs at
-0.76 ns, so a 16-cycle window gives a code near 26.
+The code is about window / (8 T), where T is the ring period, so a 160 ns window and a
+0.9 ns ring give a code near 22. The period and code at each corner are given once, in the
+characteristics table below.
 
 ## Characteristics
 

@@ -85,13 +85,26 @@ of the curve this gave a slope of -0.186 at ff_cold, where a sweep scaled to the
 (multiples of the isolated delay, 0.15 D∞ apart around the stable point) gave -0.110 for
 the same gate. The bench now sweeps in multiples of the isolated delay.
 
+## Separation table under the ring
+
+The first separation bench drove the gate under test from a plain inverter (4 um and 2 um
+from a 1 kohm source) and its foot from a bench source. Its table sat 5 to 6 % under the
+ring (D* of 101.4 ps against T/8 of 106.8 ps at tt), because a pulse gate's output stage
+gives slower edges than that inverter. Driven as in the ring, from two pulse gates that
+each fire once, with en through the kit cell and the ring's own enable buffer, the same
+gate gave D_inf of 98.5 ps instead of 87 ps at tt, and the stable point moved onto the
+flat part of the curve: the slope was -0.147 at tt, -0.107 at ff_cold, -0.133 at ss_cold
+and -0.108 at ss_hot (scratch runs of the new bench, `signoff sim ... separation`), so the
+slope row failed at every corner. The bench now drives the gate as described, and its D*
+sits 1.5 % under the ring's T/8 at tt (110.6 ps against 112.3 ps, ring bench at tt).
+
 ## Stable point at the end of the repulsive region (open)
 
 In the separation bench the repulsive region is steep (slope between -0.3 and -1) and
 short, and the stable point D = S/4 lies close to its end, so the region margin S_2/S* is
-1.0 to 1.1 against the rule of 1.25. The slope row is met at every corner. These attempts
-were recorded, each through the separation bench at the four corners. Attempts 1 to 4 used
-the fixed grid and attempts 6 to 8 the scaled one.
+1.0 to 1.1 against the rule of 1.25. These attempts were recorded, each through the
+separation bench. Attempts 1 to 4 used the fixed grid and attempts 6 to 8 the scaled one,
+all with the inverter-driven bench.
 
 | Attempt | Change | Region margin (tt, ss_hot, ss_cold, ff_cold) | Slope at ff_cold | First-lap margin, least |
 |---|---|---|---|---|
@@ -102,10 +115,30 @@ the fixed grid and attempts 6 to 8 the scaled one.
 | 5 | PMOS pull-down on r, so the input path never closes | no stable point | none | none |
 | 6 | reset cap 3.8 um square | 1.05, 1.07, 1.08, 1.01 | -0.165 | 1.27 |
 | 7 | reset cap 4.3 um square | 1.08, 1.09, 1.11, 1.04 | -0.245 | 1.19 |
-| 8 | reset cap 3.8 um square, reset device 1.5 um (kept) | 1.08, 1.09, 1.09, 1.05 | -0.320 | 1.27 |
+| 8 | reset cap 3.8 um square, reset device 1.5 um | 1.08, 1.09, 1.09, 1.05 | -0.320 | 1.27 |
 
-A larger cap lengthens the recovery and moves the stable point up the steep part, which
-steepens the slope but costs first-lap margin, and the region margin grows only slowly. A
-longer region needs the extra delay to fall linearly with separation over a few hundred
-picoseconds, where this gate gives a steep fall followed by a sharp knee. The row stays in
-signoff/pending.
+The later attempts separate the state control at x from the ramp that opens the input
+path, as the published gate separates state control from pulse width (Pulse Ring
+Oscillator Tuning via Pulse Dynamics, section II-D). They were run on the pulse-gate-driven
+bench at tt first, with ideal resistors and capacitors for the scratch sweeps, and the
+kept one at all four corners with the kit's rppd.
+
+| Attempt | Change | Slope | Region margin | First-lap margin |
+|---|---|---|---|---|
+| 9 | reset pull-up gate through 20 kohm into 5 fF (lags both edges) | -0.87 at tt | 1.22 at tt | 0.79 at tt |
+| 10 | 20 to 40 kohm with 10 to 20 fF across it, so the falling edge passes at once | -0.20 to -0.32 at tt | 1.03 to 1.05 at tt | 1.24 at tt |
+| 11 | ramp on the input-path gate only, the pull-up on the pull-down node behind 4 to 10 kohm | -0.09 to +0.01 at tt | 1.00 at tt | 1.5 to 1.9 at tt |
+| 12 | lag on the rising edge only, with a second pull-down on the lagged node (17 transistors, scratch only) | -0.17 to -0.34 at tt | 1.03 to 1.09 at tt | 0.93 to 1.24 at tt |
+| 13 | reset pull-up gate through 7 kohm of rppd and its own gate capacitance (kept) | -0.31, -0.195, -0.26, -0.32 | 1.06, 1.02, 1.04, 1.05 | 1.24, 1.38, 1.37, 1.23 |
+
+Attempt 13 lists tt, ss_hot, ss_cold and ff_cold. Attempt 9 showed that a lag on the
+pull-up does lengthen the region, but a lag on its falling edge also delays the reset
+after firing and moves the rejection edge out of reach of the first lap. Attempt 12
+removed that with a second pull-down and gave a long tail, but the delay in the tail
+decays roughly exponentially with separation. For such a tail of length L, the slope at
+the stable point is (D* - D_inf)/L, and S_2 lies L ln(|slope|/0.15) beyond S*, so a region
+margin of 1.25 needs D* of at least 1.7 D_inf (at |slope| = 0.41). The stable separation
+would then be 6.8 D_inf, while the first lap needs the rejection edge under 3.35 D_inf.
+No gate of this family met both margins. Attempt 13 is kept because it meets the slope
+row and the first-lap margin at all four corners within 16 transistors, and the region
+margin stays in signoff/pending with its best figure.
