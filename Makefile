@@ -10,6 +10,7 @@ REQUIRED_CONFIGS := signoff/braidmon.toml
 
 include mk/logic.mk
 include mk/rules.mk
+include mk/corners.mk
 
 .PHONY: all help build test signoff sim macro check pending clean
 
@@ -23,6 +24,8 @@ help:
 	@echo "make macro                      the whole macro at the typical corner"
 	@echo "make rules GDS=... CELL=...     own LU.b and wide-line spacing checks on a GDS"
 	@echo "make check                      test, signoff and the pending list (what CI runs)"
+	@echo "make crossings                   shortest benches at the crossings of the ranges (outside CI)"
+	@echo "make matching                    ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
 
 build: synth cosim
 

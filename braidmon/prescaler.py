@@ -150,8 +150,15 @@ def post_prescaler(report, run_dir, vdd, after, settle=RATIO):
     counts = pulses_between(falls, clock_rises)
     if counts.size < 2:
         raise ExtractionError(f"{counts.size} whole ring_clk periods inside the ring_tap pulses, need 2")
-    report.add("ratio", worst_ratio(counts))
+    ratio = worst_ratio(counts)
+    report.add("ratio", ratio)
     report.add("counter_clock_mhz", worst_max(1 / np.diff(clock_rises)) * 1e-6)
+
+    # A wrong ratio at the ring's own rate is the finding, and the sweep could only repeat it.
+    if ratio != RATIO:
+        report.note(f"the prescaler gives {ratio}, not {RATIO}, at the ring's own rate, "
+                    "so the low phase is not swept")
+        return
 
     _, ring_lows = low_phases(falls, rises)
     if ring_lows.size == 0:

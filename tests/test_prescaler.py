@@ -310,6 +310,15 @@ def test_divider_fails_at_once(tmp_path):
     assert "low_phase_min_ps" not in dict(figures)
 
 
+def test_divide_by_eight_everywhere_gives_the_ratio_alone(tmp_path):
+    prescaler_record(tmp_path / "prescaler.txt", ring_ratio=8, output=lambda falls: divided(falls, 8))
+    code, figures, err = post(tmp_path)
+    assert code == 0, err
+    values = dict(figures)
+    assert values["ratio"] == 8
+    assert "low_phase_margin" not in values and "not swept" in err
+
+
 def test_sweep_divide_by_eight_fails(tmp_path):
     prescaler_record(tmp_path / "prescaler.txt", output=lambda falls: divided(falls, 8))
     code, figures, err = post(tmp_path)
