@@ -31,15 +31,13 @@ Rsrc src src_in 1k
 XMPS b src_in vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMNS b src_in 0 0 sg13_lv_nmos w=2u l=0.13u
 
-* three pulse gates, the last loaded as stage 7 is in the ring
-* The two gates ahead of it bring the pulse to the width the gates make themselves.
+* pulse gate loaded as stage 7 is in the ring
+* A single gate makes the pulse width itself and keeps firing down to its rejection edge,
+* so the sweep reaches low phases shorter than the ring's. A chain of gates drops pulses
+* near the ring's own spacing, as the repulsion adds up along it.
 Vgo go_src 0 pwl(0 0 1.2n 0 1.4n {vdd})
 Rgo go_src go 2k
-XG1 b 0 go g1 vdd 0 pulse_gate
-Cw_g1 g1 0 2f
-XG2 g1 0 go g2 vdd 0 pulse_gate
-Cw_g2 g2 0 2f
-XG7 g2 0 go s7 vdd 0 pulse_gate
+XG7 b 0 go s7 vdd 0 pulse_gate
 Cw_s7 s7 0 3f
 XNEXT s7 0 go next vdd 0 pulse_gate
 Cw_next next 0 2f
@@ -56,16 +54,16 @@ Cw_clock_pins ctr_clk 0 42f
 
 .control
 set num_threads=1
-save v(g1) v(g2) v(ring_tap) v(ring_clk) v(tap_clk) v(xdiv.div1) v(xdiv.div2) v(xdiv.div3) v(xdiv.div4) v(ctr_clk)
+save v(b) v(s7) v(ring_tap) v(ring_clk) v(tap_clk) v(xdiv.div1) v(xdiv.div2) v(xdiv.div3) v(xdiv.div4) v(ctr_clk)
 let half = @vlevel[dc]/2
 
 * loaded gate delay from one pulse
 tran 2p 2.4n 0 4p uic
-meas tran gate_delay trig v(g1) val=$&half rise=1 targ v(g2) val=$&half rise=1
+meas tran gate_delay trig v(b) val=$&half rise=1 targ v(s7) val=$&half rise=1
 
 * main run
 * 74 pulses from 5 down to 2.8 gate delays, which passes the ring's own spacing (about
-* 4.3) early and ends where the gates drop pulses. The record also holds the ring for at
+* 4.3) early and ends below the gate's rejection edge. The record also holds the ring for at
 * least 3.5 output periods (about 69 gate delays each) after the first 12 ns.
 let pulses = 74
 let start = 2.5n

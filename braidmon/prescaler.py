@@ -11,6 +11,9 @@ from braidmon.wave import column, read_wrdata
 
 RATIO = 16
 
+# period growth that marks a pulse dropped by the driving gate
+DROP_FACTOR = 1.25
+
 
 # Edge lists
 
@@ -178,12 +181,24 @@ def post_prescaler(report, run_dir, vdd, after, settle=RATIO):
         stage_edges.append((stage_falls, np.sort(np.concatenate([stage_falls, stage_rises]))))
     output_edges = np.sort(np.concatenate(_edges(time, clock, vdd)))
     first = first_failure(falls, stage_edges, output_edges, settle)
+
+    # A period much longer than the one before means the driving gate dropped a pulse, which
+    # ends the sweep whatever the prescaler does after it.
+    periods = np.diff(falls)
+    dropped = np.flatnonzero(periods[1:] > DROP_FACTOR * periods[:-1]) + 1
+    dropped = dropped[dropped >= settle]
+    gate_limited = dropped.size > 0 and dropped[0] < first
+    if gate_limited:
+        first = int(dropped[0])
     try:
         shortest = shortest_dividing(lows, first, settle)
     except ExtractionError as error:
         report.fail(str(error))
         return
-    if first >= lows.size:
+    if gate_limited:
+        report.note("the driving gate drops a pulse before the prescaler miscounts, so "
+                    "low_phase_min_ps is only the shortest low phase the gate delivered")
+    elif first >= lows.size:
         report.note("the prescaler divides on every swept pulse, so low_phase_min_ps is only "
                     "the shortest low phase swept")
     report.add("low_phase_min_ps", shortest * 1e12)

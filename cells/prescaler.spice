@@ -13,7 +13,7 @@ XM4 y1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ precharges y1 low within o
 XM5 y1 x1 y1_head vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ with XM6 lifts y1 to full swing before x1 rises
 XM6 y1_head clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ on the supply side, so y1_head cannot share charge into y1
 XM7 div1 clk div1_head vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ next to div1, so div1_head cannot share charge into div1 in a pulse
-XM8 div1 y1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ no series device, so smaller than the pull-up pair
+XM8 div1 y1 vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 $ pulls div1 and the stage 2 clock fully low within a short high phase
 XM9 div1_head y1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ with XM7 lifts div1 and the stage 2 clock in one low phase
 
 * stage 2

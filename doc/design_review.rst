@@ -4,8 +4,9 @@ Design review findings
 The findings below came from two readings of the plan against the specification, made by
 reading and calculation, without circuit simulation. The table keeps every finding
 that held, with the fix taken and the bench, test or run that covers it. R1 to R13 are from
-the first reading and S1 and S2 from the second. Figures quoted here come from
-``signoff run signoff/braidmon.toml`` on the schematic netlists, unless another run is named.
+the first reading, S1 and S2 from the second, and C1 to C7 from a reading of the first cut's
+netlists, benches and records with the benches rerun. Figures quoted here come from
+``signoff run signoff/braidmon.toml`` unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +133,62 @@ the first reading and S1 and S2 from the second. Figures quoted here come from
        falls within those three cycles and rises again on completion or stall.
      - Testbench handshake cases (stale done after wsel change, held start, done after
        stall).
+   * - C1
+     - The stable point sits at the knee of the delay-separation curve (S_2/S* of 1.04 to
+       1.10), so extra forward delay from extraction moves it onto the flat part and the
+       slope row fails.
+     - serious
+     - The reset pull-up's gate follows the reset node through 7 kohm of rppd, so the fight
+       at Vcrit outlasts the opening of the input path and the curve falls more gently.
+       Thirteen attempts are recorded in doc/notes/ring.md. No gate of this family within 16
+       transistors met both start-up margins, so region_margin stays listed.
+     - ``separation.slope`` and ``separation.region_margin`` at every corner, on the
+       extracted gate in signoff/pulse_gate.toml and signoff/braidmon.toml.
+   * - C2
+     - The spacing rows read 0.5000 whatever the slope, because the injection is
+       symmetric and the schematic ring has no mismatch.
+     - serious
+     - Project row ``spacing_decay``: the pulse separation error at stage 3, three laps
+       after the supply impulse, over the first error it left, at most 0.1. A gate with the
+       reset ramp cut short (slope -0.006 at tt) gave 0.90 in a scratch run of the impulse
+       bench, while the impulse ratio of that ring, 0.63, still met its row.
+     - ``impulse.spacing_decay`` at every corner, ``tests/test_impulse.py``.
+   * - C3
+     - The prescaler bench fed 50 ps pulses every 250 ps, while the ring's tap is low for
+       only about 110 ps at ff_cold, and the TSPC stages evaluate in the low phase.
+     - serious
+     - The bench runs the ring with its tap buffer and prescaler, and a chain of pulse gates
+       whose input period shrinks pulse by pulse, and finds the shortest tap_clk low phase
+       that still divides by 16.
+     - Project rows ``prescaler_ratio`` and ``prescaler_low_phase`` (ring low phase over
+       the shortest dividing one, at least 1.2), ``tests/test_prescaler.py``.
+   * - C4
+     - The separation table sat 5 to 6 % under the ring, because the gate under test was
+       driven by a plain inverter and its foot by a bench source.
+     - serious
+     - The gate under test takes its pair from two pulse gates that each fire once, and its
+       en through the kit cell and the ring's own enable buffer. This alone moved the
+       stable point onto the flat part (slope -0.107 to -0.147), which C1's fix mends.
+     - ``separation`` bench, D* against the ring's T/8 at tt (110.6 against 112.3 ps in
+       scratch runs of both benches).
+   * - C5
+     - The macro bench loaded the prescaler output with one buffer input, and the
+       prescaler's route estimates were MIM devices inside a product cell.
+     - minor
+     - The route estimates are plain capacitors named as estimates, and the macro bench
+       loads ctr_clk with 20 fF of route and the 15 counter flops' clock pins (42 fF).
+     - ``macro`` bench.
+   * - C6
+     - The ss and ff period rows at 1.2 V and 27 C inherit wcs and bcs passives, which add
+       about 3 % to the process ratio.
+     - minor
+     - Noted, the row is met either way. The ring's only resistor is now the 7 kohm lag,
+       whose passives corner moves the ratio the same way.
+     - ``process_ratio`` goal.
+   * - C7
+     - The datasheet's conversion paragraph gave a period and code that no run made.
+     - minor
+     - The paragraph gives the relation only, and the period and code stand once, in the
+       characteristics table with the run named.
+     - doc/datasheet.md.
+

@@ -76,7 +76,7 @@ def pulse_train(time, starts, high):
 
 
 def prescaler_record(path, ring_ratio=16, ring_spacings=(RING_SPACING,), ring_clock=True,
-                     sweep_widths=None, fail=45, fault=None, output=None, drop=None):
+                     sweep_widths=None, fail=45, fault=None, output=None, drop=None, gap=None):
     """Ring part and falling-period part of a prescaler.txt record.
 
     From pulse fail on, stage 1 stops toggling and the stages after it stop with it.
@@ -89,6 +89,8 @@ def prescaler_record(path, ring_ratio=16, ring_spacings=(RING_SPACING,), ring_cl
     ring_clk = level_wave(time, divided(ring_falls, ring_ratio) if ring_clock else [])
 
     starts = sweep_starts()
+    if gap is not None:
+        starts = np.delete(starts, gap)
     high = np.full(starts.size, SWEEP_WIDTH) if sweep_widths is None else sweep_widths
     falls = starts + high
     stages = ripple(falls[:fail], fault)
@@ -308,6 +310,16 @@ def test_divider_fails_at_once(tmp_path):
     code, figures, err = post(tmp_path)
     assert code != 0 and "before any judged pulse" in err
     assert "low_phase_min_ps" not in dict(figures)
+
+
+def test_pulse_dropped_by_the_gate_ends_the_sweep(tmp_path):
+    # the gate drops pulse 35 and the divider would miscount only from pulse 45 on
+    starts, falls = prescaler_record(tmp_path / "prescaler.txt", gap=35, fail=44)
+    code, figures, err = post(tmp_path)
+    assert code == 0, err
+    lows = sweep_lows(starts, falls)
+    assert dict(figures)["low_phase_min_ps"] == pytest.approx(lows[16:34].min() * 1e12, abs=1.0)
+    assert "drops a pulse" in err
 
 
 def test_divide_by_eight_everywhere_gives_the_ratio_alone(tmp_path):

@@ -142,3 +142,15 @@ would then be 6.8 D_inf, while the first lap needs the rejection edge under 3.35
 No gate of this family met both margins. Attempt 13 is kept because it meets the slope
 row and the first-lap margin at all four corners within 16 transistors, and the region
 margin stays in signoff/pending with its best figure.
+
+## Spacing rows blind to the slope
+
+The injector starts the two pulses exactly half a ring apart and the schematic ring has no
+mismatch, so the spacing rows read 0.5000 whether the gates repel or not. The impulse bench
+now also records stage 3, the first stage after the one whose supply is hit, and the
+project row spacing_decay takes the pulse separation error there three laps after the
+impulse over the first error it left. A scratch run of the impulse bench at tt with the
+reset ramp cut short (reset capacitor 1.14 um square, no lag resistor), a gate whose slope
+at the stable point is -0.006, gave 0.90, while the product gate gave 0.055 (first error
+4.8 ps). The impulse ratio of the cut-short ring was 0.63, inside its row, so only the new
+row tells the two rings apart.
