@@ -34,11 +34,12 @@ save v(xra.en_buf) v(xra.inj) v(a_en) v(xra.s0) v(xra.s1) v(xra.s2) v(xra.s3) v(
 run
 
 * injector lead over the buffered enable edge, ring A's first enable
+* The measures start after the supply ramp, where en_buf can glitch as the supply comes up.
 let vh = @vlevel[dc]/2
 let vlo = @vlevel[dc]*0.1
 let vhi = @vlevel[dc]*0.9
-meas tran en_edge trig v(xra.en_buf) val=$&vlo rise=1 targ v(xra.en_buf) val=$&vhi rise=1
-meas tran inj_delay trig v(xra.en_buf) val=$&vh rise=1 targ v(xra.inj) val=$&vh rise=1
+meas tran en_edge trig v(xra.en_buf) val=$&vlo td=1.5n rise=1 targ v(xra.en_buf) val=$&vhi td=1.5n rise=1
+meas tran inj_delay trig v(xra.en_buf) val=$&vh td=1.5n rise=1 targ v(xra.inj) val=$&vh td=1.5n rise=1
 let lead = inj_delay/en_edge
 echo "injector_lead = $&lead"
 
