@@ -6,28 +6,31 @@ CORNER ?= tt
 
 # every configuration in signoff/ but the locked limits
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
-REQUIRED_CONFIGS := signoff/braidmon.toml
+REQUIRED_CONFIGS := signoff/braidmon.toml signoff/pulse_gate.toml signoff/ring_core.toml
 
 include mk/logic.mk
 include mk/rules.mk
 include mk/corners.mk
+include mk/layout.mk
 
 .PHONY: all help build test signoff sim macro check pending clean
 
 all: build
 
 help:
-	@echo "make build                      synthesise the counter and build its co-simulation module"
+	@echo "make build                      synthesise the counter, build its co-simulation module, draw the layout"
 	@echo "make test                       pytest: extractors, layout rules, counter testbench, co-simulation"
 	@echo "make signoff                    signoff run on every configuration in signoff/"
 	@echo "make sim BENCH=ring CORNER=tt   one bench at one corner"
 	@echo "make macro                      the whole macro at the typical corner"
+	@echo "make layout                     GDS of pulse_gate and ring_core in build/gds"
+	@echo "make layout-plot                doc/plots/ring_core_layout.png from the drawn ring_core"
 	@echo "make rules GDS=... CELL=...     own LU.b and wide-line spacing checks on a GDS"
 	@echo "make check                      test, signoff and the pending list (what CI runs)"
 	@echo "make crossings                   shortest benches at the crossings of the ranges (outside CI)"
 	@echo "make matching                    ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
 
-build: synth cosim
+build: synth cosim layout
 
 test: build
 	$(PYTHON) -m pytest -q tests

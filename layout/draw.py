@@ -1,7 +1,6 @@
 # braidmon layout: pulse_gate and ring_core from the kit's PCells, run by `make layout`
 
 import os
-import sys
 
 import klayout.db as db
 
@@ -80,6 +79,7 @@ PMOS_BOTTOM = 6.26
 VDD_RAIL = (8.5, 9.28)
 NWELL_Y = (5.95, 9.52)
 RESISTOR_BODY_Y = 10.12
+RESISTOR_RIGHT = 14.15
 PTAP_X = [0.6, 2.6, 4.6, 6.6, 8.6, 10.6, 12.6, 14.3]
 NTAP_SPAN = (3.6, 14.85)
 
@@ -121,16 +121,17 @@ PMOS_GATES = {
     "MPR": (1, "xb"),
     "MPRST": (0, "rl"),
     "MPH": (1, "xb"),
-    "MPK": (0, "x"),
-    "MPE": (0, "x"),
     "MPO1": (4, "e"),
-    "MPO2": (0, "x"),
 }
+# PMOS gates on x taken by poly straight from the NMOS below, so x needs no wire across
+SHARED_GATES = {"MPK": "MNK", "MPE": "MNE", "MPO2": "MNO1"}
 
-# Metal3 tracks, from the NMOS gate contacts up to the PMOS ones
+# Metal3 tracks: in and out over the NMOS row, the rest from the NMOS gate contacts up
+# to the PMOS ones. x has a level of its own and nothing alongside it (rl stops short).
 LEVEL = {name: NMOS_TOP + 0.33 + TRACK_PITCH * step for step, name in enumerate(
-    ["pads", "io", "r", "x", "e", "xb"])}
-LEVEL["rl"] = LEVEL["x"]
+    ["pads", "x", "rl", "e", "r", "xb"])}
+LEVEL.update(en=LEVEL["pads"], inj=LEVEL["pads"], **{"in": NMOS_TOP - 0.4, "out": NMOS_TOP - 0.4})
+R_LANDING_X = 2.5
 
 # logic rows (injector, enable buffer), y from the bottom of the shared vss rail
 LOGIC_NMOS_TOP = 2.18
@@ -165,8 +166,7 @@ class Canvas:
         # Via<level> between Metal<level> and Metal<level + 1>; "v" and "h" give a
         # 0.05 end cap along that axis, a number gives a square pad of that size
         half = VIA / 2
-        cut = "TopVia1" if level == 5 else f"Via{level}"
-        self.box(cut, x - half, y - half, x + half, y + half)
+        self.box(f"Via{level}", x - half, y - half, x + half, y + half)
         for metal, shape, enclosure in ((level, lower, 0.01 if level == 1 else 0.005),
                                         (level + 1, upper, 0.005)):
             layer = f"Metal{metal}"
@@ -214,7 +214,7 @@ class Canvas:
 def pcell(layout, name, **params):
     cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
     if cell is None:
-        sys.exit(f"draw.py: the kit has no PCell {name} (is KLAYOUT_PATH set?)")
+        raise RuntimeError(f"no PCell {name} in SG13_dev (is KLAYOUT_PATH set?)")
     return cell
 
 
@@ -230,12 +230,11 @@ class Mos:
     def __init__(self, layout, device, x, nets, top=None, bottom=None, name=None):
         kind, width, length, fingers = SIZES[device]
         self.name = name or device
-        self.kind = kind
         self.nets = nets
         self.fingers = fingers
         self.cell = pcell(layout, kind, w=f"{width}u", l=f"{length}u", ng=fingers)
         if len(nets) != fingers + 1:
-            sys.exit(f"draw.py: {self.name} has {fingers + 1} strips, {len(nets)} nets given")
+            raise RuntimeError(f"{self.name} has {fingers + 1} strips, {len(nets)} nets given")
         activ = boxes(layout, self.cell, "Activ")
         height = max(box.top for box in activ)
         self.x = x
@@ -337,7 +336,16 @@ def draw_pulse_gate(layout):
             x, y = gate_contact(canvas, row[name], strip, side)
             risers.setdefault((round(x, 3), net), []).append(y)
 
-    # drain vias, one for each pair of filled strips
+    # PMOS gates on x by poly from the NMOS
+    for upper, lower in SHARED_GATES.items():
+        device = pmos[upper]
+        if device.fingers > 1:
+            canvas.box("GatPoly", device.gates[0].left, device.bottom - 0.48,
+                       device.gates[-1].right, device.bottom - 0.15)
+        gate = nmos[lower].gates[0]
+        canvas.box("GatPoly", gate.left, nmos[lower].top + 0.40, gate.right, device.bottom - 0.15)
+
+    # drain vias (MNINJ and MPH reach theirs through the fill to MNIN and MPRST)
     for row, side in ((nmos, 1), (pmos, -1)):
         for device in row.values():
             for strip, net in enumerate(device.nets):
@@ -359,10 +367,7 @@ def draw_pulse_gate(layout):
     # risers on Metal2 up or down to the Metal3 tracks
     tracks = {}
     for (x, net), ys in risers.items():
-        if net in ("en", "inj"):
-            level = LEVEL["pads"]
-        else:
-            level = LEVEL["io" if net in ("in", "out") else net]
+        level = LEVEL[net]
         ys = ys + [level]
         if max(ys) - min(ys) < 0.3:
             canvas.box("Metal2", x - 0.19, level - 0.19, x + 0.19, level + 0.19)
@@ -372,11 +377,12 @@ def draw_pulse_gate(layout):
         tracks.setdefault(net, []).append(x)
 
     # resistor across the top, rl end on the left
-    resistor = pcell(layout, "rppd", w=f"{SIZES['XRL'][1]}u", l=f"{SIZES['XRL'][2]}u", b=0, ps="0.18u")
-    outline = resistor.dbbox()
-    # turned by 270 degrees the body runs along x from the instance origin
-    res_x = (GATE_WIDTH - outline.height()) / 2 - outline.bottom
-    res_y = RESISTOR_BODY_Y + SIZES["XRL"][1]
+    _, res_width, res_length = SIZES["XRL"]
+    resistor = pcell(layout, "rppd", w=f"{res_width}u", l=f"{res_length}u", b=0, ps="0.18u")
+    # Turned by 270 degrees the body runs along x from the instance origin. The r end
+    # stays put when the length changes, as its Metal4 drop passes the out stack.
+    res_x = RESISTOR_RIGHT - res_length
+    res_y = RESISTOR_BODY_Y + res_width
     turn = db.DCplxTrans(1.0, 270, False, res_x, res_y)
     canvas.place(resistor, res_x, res_y, rotation=270)
     heads = sorted((box.transformed(turn).center() for box in boxes(layout, resistor, "Metal1")),
@@ -391,7 +397,7 @@ def draw_pulse_gate(layout):
     canvas.stack(r_head.x, r_head.y, 1, 4)
     canvas.vertical("Metal4", r_head.x, r_head.y, LEVEL["r"])
     canvas.via(3, r_head.x, LEVEL["r"], "h", "v")
-    tracks["r"].append(r_head.x)
+    tracks["r"] += [r_head.x, R_LANDING_X]
 
     # in and out run to the cell edges, so abutted gates chain
     tracks["in"].append(0.145)
@@ -400,9 +406,9 @@ def draw_pulse_gate(layout):
     for net, xs in tracks.items():
         if net in ("en", "inj"):
             x = xs[0]
-            canvas.box("Metal3", x - 0.36, LEVEL["pads"] - 0.1, x + 0.36, LEVEL["pads"] + 0.1)
+            canvas.box("Metal3", x - 0.36, LEVEL[net] - 0.1, x + 0.36, LEVEL[net] + 0.1)
         else:
-            canvas.horizontal("Metal3", LEVEL["io" if net in ("in", "out") else net], min(xs), max(xs))
+            canvas.horizontal("Metal3", LEVEL[net], min(xs), max(xs))
 
     # MIM capacitors, bottom plates on vss
     caps = {}
@@ -413,11 +419,14 @@ def draw_pulse_gate(layout):
     for x in (2.0, 13.3):
         canvas.stack(x, sum(VSS_RAIL) / 2, 1, 5)
 
-    def top_plate(name, x, y):
-        canvas.via(3, x, y, "h", 0.38)
-        canvas.via(4, x, y, 0.38, 0.62)
-        canvas.box("TopVia1", x - TV1 / 2, y - TV1 / 2, x + TV1 / 2, y + TV1 / 2)
+    def top_plate(name, x, track):
+        # Metal5 island above the bottom plate, with TopVia1 up to the top plate
         mim = caps[name]
+        y = max(track, mim.top + 0.6 + 0.24 + 0.31)
+        canvas.via(3, x, track, "h", 0.38)
+        canvas.via(4, x, track, 0.38, "v")
+        canvas.box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
+        canvas.box("TopVia1", x - TV1 / 2, y - TV1 / 2, x + TV1 / 2, y + TV1 / 2)
         plate = mim.enlarged(db.DVector(0.01, 0.01))
         if plate.width() < TM1_MIN:
             grow = (TM1_MIN - plate.width()) / 2
@@ -426,14 +435,14 @@ def draw_pulse_gate(layout):
         joined = plate + db.DBox(x - half, y - half, x + half, y + half)
         canvas.box("TopMetal1", joined.left, joined.bottom, joined.right, joined.top)
 
-    top_plate("XCR", 5.9, LEVEL["r"])
-    top_plate("XCO", 13.7, LEVEL["io"])
+    top_plate("XCR", R_LANDING_X, LEVEL["r"])
+    top_plate("XCO", 13.7, LEVEL["out"])
 
     pins = {"en": tracks["en"][0], "inj": tracks["inj"][0]}
-    canvas.label("Metal3", "in", 0.2, LEVEL["io"])
-    canvas.label("Metal3", "out", GATE_WIDTH - 0.2, LEVEL["io"])
-    canvas.label("Metal3", "en", pins["en"], LEVEL["pads"])
-    canvas.label("Metal3", "inj", pins["inj"], LEVEL["pads"])
+    canvas.label("Metal3", "in", 0.2, LEVEL["in"])
+    canvas.label("Metal3", "out", GATE_WIDTH - 0.2, LEVEL["out"])
+    canvas.label("Metal3", "en", pins["en"], LEVEL["en"])
+    canvas.label("Metal3", "inj", pins["inj"], LEVEL["inj"])
     canvas.label("Metal1", "vss", 0.3, sum(VSS_RAIL) / 2)
     canvas.label("Metal1", "vdd", 0.3, sum(VDD_RAIL) / 2)
     return cell, pins
@@ -523,7 +532,7 @@ def draw_injector(layout):
 
     # NOR: w3 on the B pair, d11 on the A pair
     x_b = 0.5 + LOGIC_STAGE_PITCH * len(chain) + 0.1
-    mnb, mpb, pad_b, inj = row.stage(x_b, "MNB", "MPB", ["vss", "inj", "vss"], ["pa", "inj", "pa"])
+    mnb, mpb, pad_b, _ = row.stage(x_b, "MNB", "MPB", ["vss", "inj", "vss"], ["pa", "inj", "pa"])
     row.link(previous, pad_b)
     x_a = mpb.right + 0.4
     mna, mpa, pad_a, _ = row.stage(x_a, "MNA", "MPA", ["vss", "inj", "vss"], ["pa", "vdd", "pa"])
@@ -579,8 +588,8 @@ def draw_ring_core(layout, gate, gate_pins):
 
     # ring connections at the ends; abutted gates chain the rest
     for stage_out, stage_in, x in ((7, 0, 1.0), (3, 4, CORE_WIDTH - 1.0)):
-        start = at(stage_out, GATE_WIDTH, LEVEL["io"])
-        end = at(stage_in, 0, LEVEL["io"])
+        start = at(stage_out, GATE_WIDTH, LEVEL["out"])
+        end = at(stage_in, 0, LEVEL["in"])
         for point in (start, end):
             canvas.horizontal("Metal3", point.y, point.x, x)
             canvas.via(3, x, point.y, "h", "v")
@@ -629,7 +638,7 @@ def draw_ring_core(layout, gate, gate_pins):
 
     # en_buf: bus on Metal5 above the centre, Metal4 drops to every foot and the injector
     en_buf = in_buffer("en_buf")
-    feet = [at(stage, gate_pins["en"], LEVEL["pads"]) for stage in range(8)]
+    feet = [at(stage, gate_pins["en"], LEVEL["en"]) for stage in range(8)]
     inj_in = in_injector("en")
     drops = feet + [en_buf]
     far = max(point.x for point in drops)
@@ -651,7 +660,7 @@ def draw_ring_core(layout, gate, gate_pins):
 
     # inj: equal routes from the centre to stages 0 and 4
     inj = in_injector("inj")
-    pins = [at(stage, gate_pins["inj"], LEVEL["pads"]) for stage in (0, 4)]
+    pins = [at(stage, gate_pins["inj"], LEVEL["inj"]) for stage in (0, 4)]
     canvas.vertical("Metal5", inj.x, inj.y, CENTRE[1], width=BUS)
     canvas.horizontal("Metal5", CENTRE[1], pins[0].x, pins[1].x, width=BUS)
     for point in pins:
@@ -661,7 +670,7 @@ def draw_ring_core(layout, gate, gate_pins):
 
     # the other stages tie inj to their own vss rail
     for stage in (1, 2, 3, 5, 6, 7):
-        pin = at(stage, gate_pins["inj"], LEVEL["pads"])
+        pin = at(stage, gate_pins["inj"], LEVEL["inj"])
         rail = at(stage, gate_pins["inj"], sum(VSS_RAIL) / 2)
         canvas.via(3, pin.x, pin.y, "h", "v")
         canvas.vertical("Metal4", pin.x, pin.y, rail.y)
@@ -669,7 +678,7 @@ def draw_ring_core(layout, gate, gate_pins):
 
     # ports and ring nets
     for stage in range(7):
-        point = at(stage, GATE_WIDTH, LEVEL["io"])
+        point = at(stage, GATE_WIDTH, LEVEL["out"])
         canvas.label("Metal3", f"s{stage}", point.x, point.y)
     canvas.label("Metal4", "s7", 1.0, CENTRE[1])
     canvas.label("Metal2", "vdd", 0.4, CENTRE[1])
