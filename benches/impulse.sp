@@ -1,6 +1,7 @@
 braidmon impulse: phase offset from a supply impulse into one stage, two-pulse ring against one-pulse ring
 * Both rings are bench circuits built from the product pulse gate and injector, so that
-* stage 2 of each can take its supply through its own source impedance.
+* stage 2 of each can take its supply through its own source impedance. The gates abut
+* in the drawn ring, so only the tap carries a route estimate.
 
 .param t_a=1 t_b=1 dip=0.3
 
@@ -31,13 +32,6 @@ XA5 a4 0 aen a5 vdd 0 pulse_gate
 XA6 a5 0 aen a6 vdd 0 pulse_gate
 XA7 a6 0 aen a7 vdd 0 pulse_gate
 XATAP a7 atap vdd 0 tap_buffer
-Cw_a0 a0 0 2f
-Cw_a1 a1 0 2f
-Cw_a2 a2 0 2f
-Cw_a3 a3 0 2f
-Cw_a4 a4 0 2f
-Cw_a5 a5 0 2f
-Cw_a6 a6 0 2f
 Cw_a7 a7 0 3f
 
 * one-pulse ring of four gates, same gates and loads
@@ -53,9 +47,6 @@ XB1 b0 0 ben b1 vdd 0 pulse_gate
 XB2 b1 0 ben b2 vdb 0 pulse_gate
 XB3 b2 0 ben b3 vdd 0 pulse_gate
 XBTAP b3 btap vdd 0 tap_buffer
-Cw_b0 b0 0 2f
-Cw_b1 b1 0 2f
-Cw_b2 b2 0 2f
 Cw_b3 b3 0 3f
 
 * stage 2 supplies, each through 50 ohm, with the same 300 mV, 40 ps dip

@@ -40,7 +40,6 @@ Rgo go_src go 2k
 XG7 b 0 go s7 vdd 0 pulse_gate
 Cw_s7 s7 0 3f
 XNEXT s7 0 go next vdd 0 pulse_gate
-Cw_next next 0 2f
 
 * tap buffer, prescaler and counter clock
 XTAP s7 tap_clk vdd 0 tap_buffer

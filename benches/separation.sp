@@ -32,21 +32,17 @@ XMPB2 bt bb vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMNB2 bt bb 0 0 sg13_lv_nmos w=1u l=0.13u
 XDRA at 0 en_buf pa vdd 0 pulse_gate
 XDRB bt 0 en_buf pb vdd 0 pulse_gate
-Cw_pa pa 0 2f
-Cw_pb pb 0 2f
 
 * gate under test, loaded by the next gate
+* The gates abut in the drawn ring, so no route estimate stands between them here.
 XDUT pb pa en_buf out vdd 0 pulse_gate
 XLOAD out 0 en_buf next vdd 0 pulse_gate
-Cw_out out 0 2f
-Cw_next next 0 2f
 
 * injected gate, with the ring's injector
 XINJ en_buf inj vdd 0 injector
 Cw_inj inj 0 5f
 XIG 0 inj en_buf iout vdd 0 pulse_gate
 XIGL iout 0 en_buf inext vdd 0 pulse_gate
-Cw_iout iout 0 2f
 
 * the ring's other feet on en_buf
 XIDLE1 0 0 en_buf idle1 vdd 0 pulse_gate

@@ -21,11 +21,12 @@ XMPR r xb vdd vdd sg13_lv_pmos w=1.11u l=0.13u ; r recovery ramp into cr opens t
 XCR r vss cap_cmim w=3.8u l=3.8u
 
 * reset pull-up, lagging r
-* The pull-up gate follows r through about 7 kohm into its own gate capacitance, so the
-* pull-up lets go of x some 20 ps after the input path has opened. The fight at x then
+* The pull-up gate follows r through about 3.8 kohm into its own gate capacitance, so the
+* pull-up lets go of x some 10 ps after the input path has opened. The fight at x then
 * lasts longer and the delay falls more gently with separation, which puts the stable
-* point on the steep part of the curve at every corner.
-XRL r rl vss rppd w=0.5u l=13u ; 50 squares, 7 kohm at tt
+* point on the steep part of the curve at every corner. A longer lag (7 kohm) lost a pulse
+* at start-up at ss_cold once extracted.
+XRL r rl vss rppd w=0.9u l=13u ; 14.4 squares and the heads, 3.8 kohm at tt
 XMPRST x rl vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; weaker than the input stack at full drive
 
 * pulse width

@@ -24,9 +24,9 @@ SIZES = {
     "MPO1": ("pmos", 4.84, 0.13, 4),
     "MPO2": ("pmos", 4.84, 0.13, 4),
     "XCR": ("cmim", 3.8, 3.8),
-    # 1.14 x 1.14 is below MIM.f (1.30 um2), 1.15 is within LVS's 1 %
+    # 1.14 x 1.14 would be below MIM.f (1.30 um2)
     "XCO": ("cmim", 1.15, 1.14),
-    "XRL": ("rppd", 0.5, 13.0),
+    "XRL": ("rppd", 0.9, 13.0),
     # injector: eleven trigger and three width inverters, then the NOR
     "MPT": ("pmos", 0.3, 0.13, 1),
     "MNT": ("nmos", 0.15, 0.13, 1),

@@ -6,7 +6,7 @@ Both cells are drawn by one klayout.db script, `layout/draw.py`, from the kit's 
 
 The NMOS row stands on the vss rail at the bottom, and the PMOS row hangs from the vdd rail, which carries a single long ntap1. Between the rows runs a channel of Metal3 tracks at a 0.42 um pitch. Gate contacts sit at the edges of the channel, and drains and gate contacts reach their tracks on Metal2 risers. The input devices' drains (MNIN, MNINJ) and the PMOS drains on x (MPRST, MPH) face each other across the channel in one column, so Vcrit is one riser and one track. The PMOS gates on x (MPK, MPE, MPO2) take their poly straight across the channel from the NMOS gates below, which leaves x with short stubs to three gate contacts and nothing running alongside its track. In the extracted netlist x carries 4.6 fF of wiring capacitance in all.
 
-The 13 um rppd lies across the top of the cell, with its rl end on the left, nearest MPRST. The MIM capacitors sit above the devices, between Metal5 and TopMetal1. XCR covers the left part of the NMOS row and takes r on a Metal5 island beside its plate. XCO sits at the right, next to the out track. Both bottom plates go down to the vss rail through via stacks. The ptaps under the vss rail keep every N+ area within 20 um of a tie, also in the ring core.
+The 13 um rppd lies across the top of the cell, with its rl end on the left, nearest MPRST. The MIM capacitors sit above the devices, between Metal5 and TopMetal1. XCR covers the left part of the NMOS row and takes r on a Metal5 island above its plate. XCO sits at the right, next to the out track. Both bottom plates go down to the vss rail through via stacks. The ptaps under the vss rail keep every N+ area within 20 um of a tie, also in the ring core.
 
 in and out run on one Metal3 level over the NMOS row to the left and right cell edges, so gates placed side by side chain without a wire. en and inj end on Metal3 pads, which the ring core reaches from above on Metal4.
 
@@ -19,7 +19,7 @@ in and out run on one Metal3 level over the NMOS row to the left and right cell 
 | vss | Metal1 | rail, y 0 to 0.78 |
 | vdd | Metal1 | rail, y 8.5 to 9.28 |
 
-XCO is drawn 1.15 um by 1.14 um instead of the schematic's 1.14 um square, because a MIM of 1.30 um2 is the kit's minimum (MIM.f). The 0.9 % difference lies within the size tolerance of the LVS match. Every other device has the schematic's W and L. The wide devices are drawn with several fingers (MNF 4, MNG 2, MNR 2, MPO1 4, MPO2 4), and the match merges the fingers, so the schematics keep one device each and have no `ng`.
+XCO is 1.15 um by 1.14 um, since a 1.14 um square would stay under the kit's smallest MIM of 1.30 um2 (MIM.f). Every device is drawn with the schematic's W and L. The wide devices are drawn with several fingers (MNF 4, MNG 2, MNR 2, MPO1 4, MPO2 4), and the match merges the fingers, so the schematics keep one device each and have no `ng`.
 
 ## Ring core
 
@@ -63,6 +63,15 @@ The whole `signoff run signoff/pulse_gate.toml` signs off. The slope row on the 
 | ss_cold | -0.332 | 194.1 | 389 |
 | ff_cold | -0.507 | 66.4 | 161 |
 
+The whole `signoff run signoff/ring_core.toml` does not sign off yet. The spacing row on the extracted ring is met at three corners and has no value at ss_cold, where each ring keeps only one of its two pulses.
+
+| Corner | Spacing after every enable | Longest settle (ns) | Injector lead (en edge times) |
+|---|---|---|---|
+| tt | 0.49999 to 0.50001 | 2.17 | 4.61 |
+| ss_hot | 0.49999 to 0.50003 | 3.43 | 5.17 |
+| ss_cold | no value (1 pulse) | | 5.71 |
+| ff_cold | 0.49993 to 0.50003 | 1.45 | 4.22 |
+
 ## Failures met
 
 ### NBL.a at the vdd ties
@@ -79,7 +88,7 @@ MPE is 0.43 um wide, and its drain strip with the via pad came to less than the 
 
 ### MIM.f on the output capacitor
 
-XCO at 1.14 um by 1.14 um is 1.2996 um2, under the 1.30 um2 of MIM.f. It is drawn 1.15 um wide (see above). The schematic should take w=1.15u as well.
+XCO at 1.14 um by 1.14 um is 1.2996 um2, under the 1.30 um2 of MIM.f. It is now 1.15 um wide in the layout and in the schematic.
 
 ### Slope row not measured
 
@@ -102,3 +111,7 @@ x now has a track level of its own, in and out moved over the NMOS row, the PMOS
 ### Script errors that passed
 
 `klayout -zz -r` exits with status 0 after `sys.exit("message")`. A missing PCell library then gave no GDS and no error. The script raises an exception instead, which KLayout turns into status 1.
+
+### One pulse left at ss_cold (open)
+
+In the enable bench at ss_cold both injected stages fire together, and both pulses survive the first lap. Stages 0 and 4 then take up to 344 ps and 316 ps on the next pulses, against about 165 ps at the other stages, and the third pulse from s7 reaches stage 0 only 0.48 ns after its last firing and is rejected. Stage 0 is the one whose input s7 also carries the tap buffer and the Metal4 route at the left end of the ring (4.9 fF of wiring on s3 and s7, 3.9 fF on the other ring nets). A scratch run of the same extracted ring without any wiring capacitance on s0 to s7 lost both pulses on the first lap instead, since the bare ring stages take about 136 ps and the pair comes back to stages 0 and 4 before S_r. The ring at ss_cold therefore fails with more load and with less, which points at the margins of the gate (region_margin 1.05) rather than at one route. The separation bench also loads its gate more than a ring stage is loaded, so its first_lap_margin (1.58 at ss_cold) is higher than the ring shows.
