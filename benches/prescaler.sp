@@ -22,7 +22,7 @@ Cw_ring_pins ring_clk 0 42f
 * The period starts at p0 and shortens by step every pulse. Each dip starts lead into its
 * period, so the source is back at the rail whenever a new period begins. edge is the time
 * constant of the logistic dip edges, which gives about 20 ps from 10 to 90 %.
-.param dly=150p t0=1.6n p0={5*dly} step={0.03*dly} count=1 dip={1.5*dly} edge=4.5p lead=30p
+.param dly=150p t0=1.6n p0={6*dly} step={0.03*dly} count=1 dip={1.5*dly} edge=4.5p lead=30p
 .func pulse_index(t) {(p0 + step/2 - sqrt(max((p0 + step/2)**2 - 2*step*(t - t0), 0)))/step}
 .func pulse_start(n) {t0 + n*p0 - step*n*(n - 1)/2}
 .func dip_at(t, n) {1/(1 + exp((pulse_start(n) + lead - t)/edge))/(1 + exp((t - pulse_start(n) - lead - dip)/edge))}

@@ -182,12 +182,15 @@ def post_prescaler(report, run_dir, vdd, after, settle=RATIO):
     output_edges = np.sort(np.concatenate(_edges(time, clock, vdd)))
     first = first_failure(falls, stage_edges, output_edges, settle)
 
-    # A period much longer than the one before means the driving gate dropped a pulse, which
-    # ends the sweep whatever the prescaler does after it.
+    # A period or high phase much longer than the one before means the driving gate dropped
+    # or merged a pulse, which ends the sweep whatever the prescaler does after it.
+    # A miscount charged up to RATIO/2 pulses before that point may be the broken pulse's own.
     periods = np.diff(falls)
-    dropped = np.flatnonzero(periods[1:] > DROP_FACTOR * periods[:-1]) + 1
+    highs = falls[1:] - rises[np.searchsorted(rises, falls[1:]) - 1]
+    broken = (periods[1:] > DROP_FACTOR * periods[:-1]) | (highs[1:] > DROP_FACTOR * highs[:-1])
+    dropped = np.flatnonzero(broken) + 1
     dropped = dropped[dropped >= settle]
-    gate_limited = dropped.size > 0 and dropped[0] < first
+    gate_limited = dropped.size > 0 and dropped[0] < first + RATIO // 2
     if gate_limited:
         first = int(dropped[0])
     try:
