@@ -55,7 +55,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test rules signoff pending
 
 clean:
 	rm -rf build

@@ -23,18 +23,22 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
        (pulses = 0 in the plan's example at tt).
      - serious
      - Project rule D0 + 3 D∞ ≥ 1.2 S_r at every corner and crossing.
-     - ``separation.first_lap_margin`` (project row ``first_lap_margin``, least 1.27 at
-       ss_cold), and ``enable.pulses`` (2 after every enable at every corner) and
-       ``ring.pulses`` (2 in every sample).
+     - ``separation.first_lap_margin`` (project row ``first_lap_margin``, 1.08 to 1.62 on
+       the extracted gate, unmet at tt and ff_cold and listed), and ``enable.pulses`` and
+       ``ring.pulses`` (2 after every enable and in every sample). The rule did not predict
+       start-up: the extracted ring lost a pulse at ss_cold with a margin of 1.58, through
+       delays that grow from pass to pass at the injected stages (doc/notes/ring.md). The
+       lag resistor was shortened from 7 to 3.8 kohm for it.
    * - R2
      - The stable point D = S/4 sits past the end of the repulsive region, so the slope
        row fails and the point moves across the kink between corners.
      - serious
      - Project rule S_2 ≥ 1.25 S*, where S_2 is the smallest separation above S* at
        which the slope is shallower than -0.15.
-     - ``separation.region_margin`` (project row ``region_margin``, 1.05 to 1.09, unmet and
-       listed in signoff/pending with the attempts in doc/notes/ring.md) and the locked
-       ``slope`` row (-0.32 to -0.65).
+     - ``separation.region_margin`` (project row ``region_margin``, 1.08 to 1.10 on the
+       extracted gate, unmet and listed in signoff/pending with fourteen attempts in
+       doc/notes/ring.md) and the locked
+       ``slope`` row (-0.48 to -0.57 on the extracted gate).
    * - R3
      - The counter cleared on the edge that detected the synchronised window, so one edge
        was lost and the code read N - 1.
@@ -74,13 +78,16 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
        probability.
      - serious
      - The design target is a true period sigma of 0.9 % or less.
-     - ``ring.period_ns`` over 30 fixed seeds (locked ``period_sigma``, 0.46 %). The
-       300-sample run at tt is not run yet, listed in signoff/pending.
+     - ``ring.period_ns`` over 30 fixed seeds (locked ``period_sigma``) on the extracted
+       ring, and ``make matching``: 300 samples at tt gave 0.435 % (95 % interval 0.403 to
+       0.473 %) on the schematic netlists with the earlier 7 kohm lag, as recorded in
+       doc/corners.md.
    * - R8
      - A long-channel reset chain erodes the process ratio below 1.2.
      - serious
-     - Every device in the gate is at the minimum length of 0.13 um and no resistor sets
-       a delay, so every path scales with the core transistors.
+     - Every device in the gate is at the minimum length of 0.13 um. The only resistor is
+       the 3.8 kohm lag on the reset pull-up's gate, some 10 ps of the reset timing, so
+       the paths scale with the core transistors.
      - ``process_ratio`` goal from ``ring.period_ns`` at ss and ff, 1.2 V and 27 C (1.53).
        The separation bench at ss and ff, 1.2 V and 27 C (``signoff sim
        signoff/braidmon.toml separation --corner ss_hot,ff_cold --at vdd=1.2 --at temp=27``)
@@ -88,14 +95,17 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
    * - R9
      - The extracted gate behind the slope row had no DRC or LVS.
      - minor
-     - pulse_gate gets its own configuration of kind analog once drawn.
-     - Not built yet, listed in signoff/pending.
+     - pulse_gate has its own configuration of kind analog with the slope row, and the
+       same drawn cell is placed eight times in ring_core.
+     - signoff/pulse_gate.toml (drc, lvs, pex and the slope row) and
+       signoff/ring_core.toml, and the planted fault ``layout_lag_via`` (a via left out
+       of the lag resistor's head), which LVS catches.
    * - R10
      - Passives against transistors (ss with bcs, ff with wcs) was missing from the
        crossings.
      - minor
      - Added to the crossing runs.
-     - Not run yet, listed in signoff/pending.
+     - ``make crossings`` (crossings/crossings.toml), recorded in doc/corners.md.
    * - R11
      - A dead ring hangs the conversion or returns a stale code.
      - minor

@@ -20,51 +20,27 @@ over 16 or 256 periods of a 100 MHz reference. The count is an untrimmed process
 
 ## Results
 
-Every figure below comes from `signoff run signoff/braidmon.toml` on the commit that
-carries this table, on the schematic netlists (junction areas from the kit, wire loads
-estimated). Nothing is drawn or extracted yet. The worst value over the four corners is
-given with its corner: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C)
-and ff_cold (1.32 V, -40 C).
+RESULTS_TABLE
 
-| Row | Limit | Result | At | Source |
-|---|---|---|---|---|
-| code_error_typical, macro code against the period | at most 1 count | 0.41 (code 23, 0.854 ns period) | tt | schematic, counter in d_cosim |
-| code_error | at most 1 count | 0.62 | ff_cold | schematic, counter in d_cosim |
-| counter_clock | at most 250 MHz | 221 | ff_cold | schematic |
-| supply_current | at most 3 mA | 2.32, transistors only | tt | schematic |
-| spacing after every enable | 0.42 to 0.58 | 0.49995 to 0.50008 | all | schematic |
-| startup_pulses | exactly 2 | 2 | all | schematic |
-| startup_settle | at most 20 ns | 3.27 | ss_cold | schematic |
-| slope at the stable point | -1.0 to -0.15 | -0.32 to -0.65 | ff_cold, ss_cold | schematic |
-| period_sigma, 30 seeds | at most 1.2 % | 0.46 % | tt | schematic |
-| matching_spacing, 30 seeds | 0.40 to 0.60 | 0.5000 | tt | schematic |
-| process_ratio, ss over ff at 1.2 V, 27 C | at least 1.2 | 1.53 (1.058 / 0.693 ns) | ss, ff | schematic |
-| impulse_ratio | at most 0.7 | 0.51 | ss_cold | schematic |
-| first_lap_margin (project row) | at least 1.2 | 1.27 | ss_cold | schematic |
-| region_margin (project row) | at least 1.25 | 1.05, unmet | ff_cold | schematic |
-| prescaler_ratio (project row) | exactly 16 | 16 | all | schematic |
-| injector_lead (project row) | at least 3 en edge times | 3.10 | ff_cold | schematic |
-| model_agreement, code_spread, logic, flow rows | | not built | | |
+## Layout
 
-The rows that are not met or not built yet are listed with their reasons in
-`signoff/pending`. The supply current still lacks the counter's share.
+pulse_gate and ring_core are drawn by one klayout.db script (`make layout`), from the kit's
+PCells and hand-placed wires. The eight gates stand in two rows, stage k+4 the point
+reflection of stage k, with the enable buffer and the injector between the rows. Both
+cells pass the kit's KLayout DRC and LVS in their own configurations of kind analog, and
+the project's own LU.b and wide-line spacing checks (`make rules`). Every transistor row
+of signoff/braidmon.toml is simulated on the extracted ring core and the extracted gate.
+The tap buffer and the prescaler are not drawn and stay schematics. The floorplan and
+the layout's failures are in doc/notes/layout.md.
 
-The delay against separation of one pulse gate, from the separation bench at each corner,
-is in doc/plots/separation.png. The stable points lie where the curves cross D = S/4.
-
-| Bench | What it runs | ngspice time of its tt run in that signoff run (one thread, 8 runs at once) |
-|---|---|---|
-| separation | one gate, 27 pulse pairs | 1.6 min |
-| enable | two rings through six enable cycles | 6.9 min |
-| ring | one ring, 40 ns, each of 32 runs | 0.6 min |
-| impulse | a two-pulse and a one-pulse ring, twice | 3.5 min |
-| macro | whole macro with the counter, 450 ns | 8.9 min |
-| prescaler | tap buffer and prescaler | 0.5 min |
+![ring_core layout](doc/plots/ring_core_layout.png)
 
 ## Set-up
 
 The tools come with the machine image: ngspice 45, Icarus Verilog 13, Yosys with
-read_slang, and the IHP SG13G2 PDK under `$PDK_ROOT`. Python needs numpy and pytest.
+read_slang, KLayout 0.30, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Python
+needs numpy, pytest and the klayout module. `make help` lists the targets, and
+`make sim BENCH=separation CORNER=tt` runs one bench at one corner.
 
 Run the whole macro at the typical corner, with the counter co-simulated, and print its
 code:
@@ -85,9 +61,12 @@ listed in `signoff/pending`, which `make check` prints at the end.
 | Path | Contents |
 |---|---|
 | cells/ | hand-written SPICE, one block a file |
+| layout/ | the klayout.db script that draws pulse_gate and ring_core, and its plot |
 | rtl/ | counter RTL, its d_cosim wrapper and synthesis script |
 | benches/ | ngspice decks run by signoff |
 | braidmon/ | Python extractors that turn the decks' records into figures |
-| tests/ | pytest tests of the extractors, the counter testbench and the co-simulation |
+| tests/ | pytest tests of the extractors and rule checks, the counter testbench, the co-simulation, and the planted faults in tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs, run by `make crossings` outside CI |
+| mk/ | make fragments for the logic, the layout, the rule checks and the corner runs |
 | doc/ | design notes, the design review table and failure notes |

@@ -74,10 +74,11 @@ Pulse Ring Oscillator Tuning via Pulse Dynamics (section II-D). A rising input p
 critical node Vcrit (x) down through the input device, the gate device and the foot. The
 output NOR turns x falling into an output pulse, whose width is set by the slow rise of e,
 the pulse-width inverter. The keeper inverter drives xb, which pulls the reset node r down.
-r turns on the reset device, which restores x, and closes the gate device, so a second
-pulse cannot fire the gate until r has come back up. r recovers through a small PMOS into a
-MIM capacitor. A pulse that arrives while r is still recovering meets a weak input path and
-a reset device that is still on, so it leaves late. That is the repulsive region.
+r closes the gate device at once and turns on the reset device through a 3.8 kohm rppd, so
+x is restored and a second pulse cannot fire the gate until r has come back up. r recovers
+through a small PMOS into a MIM capacitor, and the reset device follows it some 10 ps
+later. A pulse that arrives while r is still recovering meets a weak input path and a
+reset device that is still on, so it leaves late. That is the repulsive region.
 
 | Device | Function | Size (um) |
 |---|---|---|
@@ -88,10 +89,11 @@ a reset device that is still on, so it leaves late. That is the repulsive region
 | MPH | hold PMOS of the half keeper | 0.32 / 0.13 |
 | MNR, MPR | reset node r driver | 3.37, 1.11 / 0.13 |
 | CR | reset ramp capacitor, cap_cmim | 3.8 x 3.8 |
+| RL | lag from r to the reset pull-up gate, rppd | 0.9 x 13 (3.8 kohm) |
 | MPRST | reset pull-up on x | 1.5 / 0.13 |
 | MPE, MNE | pulse-width inverter x to e | 0.43, 1.79 / 0.13 |
 | MPO1, MPO2, MNO1, MNO2 | output NOR of x and e | 4.84, 4.84, 0.78, 0.41 / 0.13 |
-| CO | output load, cap_cmim | 1.14 x 1.14 |
+| CO | output load, cap_cmim | 1.15 x 1.14 |
 
 ### What changed from the published gate
 
@@ -111,8 +113,10 @@ single threshold at minimum length, at 1.2 V, in 16 transistors. Four things cha
   soon as the reset starts.
 - The reset timing is a PMOS charging a MIM capacitor instead of a chain of inverters. A
   chain long enough for the recovery did not fit into 16 transistors beside the gate
-  device, and a poly resistor, which was tried, does not track the transistors over the
-  corners. The capacitor ramp keeps every path on core devices at minimum length, so the
-  ring follows the process (the slow-to-fast period ratio stays well above 1.2).
+  device. A poly resistor as the main ramp, which was tried, does not track the
+  transistors over the corners, so the only resistor is a short lag of some 10 ps on the
+  reset pull-up's gate. It keeps the pull-up fighting the input path after the path has
+  opened, which is the state control apart from the input ramp that the published gate
+  gets from its separate reset loop.
 - The keeper is a half keeper (hold PMOS only), because the gate device makes the hold
   NMOS unnecessary and its transistor was needed for the gate device.

@@ -129,9 +129,11 @@ kept one at all four corners with the kit's rppd.
 | 10 | 20 to 40 kohm with 10 to 20 fF across it, so the falling edge passes at once | -0.20 to -0.32 at tt | 1.03 to 1.05 at tt | 1.24 at tt |
 | 11 | ramp on the input-path gate only, the pull-up on the pull-down node behind 4 to 10 kohm | -0.09 to +0.01 at tt | 1.00 at tt | 1.5 to 1.9 at tt |
 | 12 | lag on the rising edge only, with a second pull-down on the lagged node (17 transistors, scratch only) | -0.17 to -0.34 at tt | 1.03 to 1.09 at tt | 0.93 to 1.24 at tt |
-| 13 | reset pull-up gate through 7 kohm of rppd and its own gate capacitance (kept) | -0.31, -0.195, -0.26, -0.32 | 1.06, 1.02, 1.04, 1.05 | 1.24, 1.38, 1.37, 1.23 |
+| 13 | reset pull-up gate through 7 kohm of rppd and its own gate capacitance | -0.31, -0.195, -0.26, -0.32 | 1.06, 1.02, 1.04, 1.05 | 1.24, 1.38, 1.37, 1.23 |
+| 14 | as 13 with 3.8 kohm, extracted gate, no route estimates between the bench's gates (kept) | -0.57, -0.48, -0.51, -0.56 | 1.10, 1.08, 1.08, 1.10 | 1.08, 1.62, 1.61, 1.12 |
 
-Attempt 13 lists tt, ss_hot, ss_cold and ff_cold. Attempt 9 showed that a lag on the
+Attempts 13 and 14 list tt, ss_hot, ss_cold and ff_cold. Attempt 14 is the drawn gate
+after the start-up failure described below. Attempt 9 showed that a lag on the
 pull-up does lengthen the region, but a lag on its falling edge also delays the reset
 after firing and moves the rejection edge out of reach of the first lap. Attempt 12
 removed that with a second pull-down and gave a long tail, but the delay in the tail
@@ -139,9 +141,9 @@ decays roughly exponentially with separation. For such a tail of length L, the s
 the stable point is (D* - D_inf)/L, and S_2 lies L ln(|slope|/0.15) beyond S*, so a region
 margin of 1.25 needs D* of at least 1.7 D_inf (at |slope| = 0.41). The stable separation
 would then be 6.8 D_inf, while the first lap needs the rejection edge under 3.35 D_inf.
-No gate of this family met both margins. Attempt 13 is kept because it meets the slope
-row and the first-lap margin at all four corners within 16 transistors, and the region
-margin stays in signoff/pending with its best figure.
+No gate of this family met both margins. Attempt 14 is kept because it meets the slope
+row and starts with two pulses at every corner within 16 transistors. The region margin
+and the first-lap margin stay in signoff/pending with their best figures.
 
 ## Spacing rows blind to the slope
 
@@ -154,3 +156,21 @@ reset ramp cut short (reset capacitor 1.14 um square, no lag resistor), a gate w
 at the stable point is -0.006, gave 0.90, while the product gate gave 0.055 (first error
 4.8 ps). The impulse ratio of the cut-short ring was 0.63, inside its row, so only the new
 row tells the two rings apart.
+
+## Pulse lost at start-up at ss_cold, extracted ring
+
+With a 7 kohm lag resistor the extracted ring kept only one pulse at ss_cold, in the enable
+bench after every enable and in 16 of the first 22 mismatch samples of the ring bench,
+while the schematic ring started at every corner. Both pulses survived the first lap. The
+injected stages 0 and 4 then saw their first separations at about 0.85 S*, deep in the
+steep part of the curve, and took 318 and 326 ps against a D* of 214 ps. A gate that fires
+late also starts its reset late, so the next pulse meets an even shorter recovery. At
+stage 4 the delays settled (318, 246, 179 ps), but at stage 0, whose input carries the tap
+load, they grew (326, 345 ps) until the third pulse arrived 477 ps after the last firing
+and was rejected. The separation bench cannot show this, as its first pulse always finds
+a rested gate, and its first-lap margin at ss_cold was 1.58. The lag resistor is now
+3.8 kohm (rppd 0.9 um by 13 um, so the drawn heads stay where they were). The extracted
+ring then kept both pulses at ss_cold in the nominal ring bench and in 8 of 8 mismatch
+samples (`signoff sim signoff/braidmon.toml ring --corner ss_cold --samples 8`), and the
+enable bench gave two pulses after every enable there. The slope on the extracted gate
+is -0.48 to -0.57 at the four corners (`signoff sim signoff/braidmon.toml separation`).
