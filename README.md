@@ -20,7 +20,49 @@ over 16 or 256 periods of a 100 MHz reference. The count is an untrimmed process
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/braidmon.toml` inside `bash .ci/run`
+on a clean clone of commit 2b41e10, whose circuits, benches and configurations this
+commit carries unchanged. The
+ring core and the pulse gate are simulated as extracted from their layout, the tap buffer,
+prescaler and bench circuits as schematics, and the counter is co-simulated in Icarus.
+The worst value over the four corners is given with its corner: tt (1.2 V, 27 C), ss_hot
+(1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+
+| Row | Limit | Result | At | Status |
+|---|---|---|---|---|
+| code_error_typical | at most 1 count | 0.53 (code 22, 0.931 ns period) | tt | met |
+| code_error | at most 1 count | 0.79 | ss_cold | met |
+| counter_clock | at most 250 MHz | 207 | ff_cold | met |
+| supply_current | at most 3 mA | 2.28, transistors only | tt | met, counter share listed |
+| spacing after every enable | 0.42 to 0.58 | 0.49995 to 0.50009 | all | met |
+| startup_pulses | exactly 2 | 2 after every enable | all | met |
+| startup_settle | at most 20 ns | 3.53 | ss_cold | met |
+| slope at the stable point | -1.0 to -0.15 | -0.48 to -0.57 | ss_hot, tt | met |
+| period_sigma, 30 seeds | at most 1.2 % | 0.29 % | tt | met |
+| process_ratio at 1.2 V, 27 C | at least 1.2 | 1.60 (1.177 / 0.734 ns) | ss, ff | met |
+| impulse_ratio | at most 0.7 | 0.83 (0.23 to 0.57 elsewhere) | ss_cold | unmet, listed |
+| spacing_decay (project row) | at most 0.1 | 0.088 | ff_cold | met |
+| first_lap_margin (project row) | at least 1.2 | 1.08 | tt | unmet, listed |
+| region_margin (project row) | at least 1.25 | 1.08 | ss_hot | unmet, listed |
+| injector_lead (project row) | at least 3 edge times | 4.22 | ff_cold | met |
+| prescaler_ratio (project row) | exactly 16 | 16 | all | met |
+| prescaler_low_phase (project row) | at least 1.2 | 1.01 | ss_hot | unmet, listed |
+| model, spread, logic and flow rows | | not built | | listed |
+
+The matching row rests on the 30 fixed seeds above. A 300-sample run at tt and the
+crossings are recorded in doc/corners.md. The per-corner figures are in the datasheet.
+
+| Bench | What it runs | Time at tt |
+|---|---|---|
+| separation | one gate, 27 pulse pairs, extracted | 7.2 min |
+| enable | two rings through six enable cycles, extracted | 15.3 min |
+| ring | one ring, 40 ns, each of 32 runs, extracted | 1.3 min |
+| impulse | a two-pulse and a one-pulse ring, twice, extracted gates | 6.3 min |
+| macro | whole macro with the counter, 450 ns, extracted ring | 10.5 min |
+| prescaler | ring, tap buffer and prescaler, and a gate on a falling period | 1.3 min |
+
+These are the wall times of single-thread ngspice runs inside the CI run on 8 cores,
+from the run folders' file times, not separate CPU-time measurements.
 
 ## Layout
 

@@ -27,3 +27,29 @@ stopped there). With the final 3.8 kohm resistor, the extracted ring at ss_cold 
 pulses in 8 of 8 samples, with a period of 1.562 to 1.567 ns and a sigma over mean of
 0.099 % (`signoff sim signoff/braidmon.toml ring --corner ss_cold --samples 8`). The
 30-sample run at ss_cold that `make matching` holds was not made in full.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block (separation for the gate, ring for
+the ring core and injector, prescaler for the tap buffer and prescaler) at six crossings
+of the ranges, on the extracted gate and ring core with the tap buffer and prescaler as
+schematics. The figures below come from `signoff run crossings/crossings.toml` on the
+final design (3.8 kohm lag resistor).
+
+| Crossing | Slope | First-lap margin | Region margin | Ring pulses | Ring spacing | Prescaler ratio | Prescaler low-phase margin |
+|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 125 C, bcs | -0.41 | 1.13 | 1.09 | 2 | 0.49998 | 16 | 1.21 |
+| sf, 1.2 V, 27 C | -0.51 | 1.13 | 1.09 | 2 | 0.49999 | 16 | 1.13 |
+| fs, 1.2 V, 27 C | -0.60 | 1.04 | 1.11 | 2 | 0.49999 | 16 | 1.03 |
+| ss, 1.08 V, -40 C, bcs | -0.47 | 1.62 | 1.07 | 2 | 0.49998 | 16 | 1.10 |
+| ff, 1.32 V, -40 C, wcs | -0.60 | 1.04 | 1.11 | 2 | 0.49997 | 16 | 1.13 |
+| ss, 1.32 V, -40 C, wcs | -0.64 | 1.04 | 1.11 | 2 | 0.49998 | 16 | 1.03 |
+
+Every block works at every crossing: the ring starts and keeps two pulses half a ring
+apart, the slope lies inside -1 to -0.15, and the prescaler divides by 16. The project's
+own margins miss as they do at the four corners. The first-lap margin falls to 1.04 and
+the region margin stays at 1.07 to 1.11 (both listed in signoff/pending). The prescaler's
+low-phase margin is a lower bound only, because the driving gate drops or merges a pulse
+before the prescaler miscounts (listed too). These crossings are not rows of a CI
+configuration, so their misses are listed in signoff/pending under the project key
+crossings.

@@ -38,32 +38,34 @@ characteristics table below.
 
 ## Characteristics
 
-The figures come from `signoff run signoff/braidmon.toml` on the schematic netlists, with
-the counter co-simulated in the macro bench. The supply current is that of the transistors
-only, the counter's share is still to be added.
+The figures come from `signoff run signoff/braidmon.toml` inside `bash .ci/run` on a
+clean clone of commit 2b41e10, with the ring core and the pulse gate extracted from their
+layout and the counter co-simulated in the macro bench. The supply current is that of the
+transistors only, and the counter's share is still to be added.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Ring period, macro bench | 0.854 | 1.372 | 1.383 | 0.565 | ns |
-| Counter clock | 146 | 91 | 90 | 221 | MHz |
-| Code, 16-cycle window | 23 | 15 | 15 | 36 | counts |
-| Code error against the period | 0.41 | 0.43 | 0.53 | 0.62 | counts |
-| Supply current with the ring enabled | 2.32 | 1.30 | 1.32 | 3.90 | mA |
-| Isolated gate delay D∞ | 87.0 | 138.0 | 139.2 | 59.6 | ps |
-| Stable delay D*, separation bench | 101.4 | 164.2 | 168.2 | 66.4 | ps |
-| Slope at the stable point | -0.48 | -0.52 | -0.65 | -0.32 | |
-| Rejection edge S_r | 270 | 428 | 459 | 185 | ps |
-| First-lap margin (D0 + 3 D∞) / S_r | 1.34 | 1.35 | 1.27 | 1.33 | |
-| Impulse ratio, two-pulse over one-pulse ring | 0.47 | 0.49 | 0.51 | 0.50 | |
-| Region margin S_2 / S* | 1.08 | 1.09 | 1.09 | 1.05 | |
-| Start-up settling time, worst | 2.06 | 3.22 | 3.27 | 1.39 | ns |
-| Injector lead over the buffered en edge | 3.35 | 3.70 | 4.13 | 3.10 | edge times |
+| Ring period, macro bench | 0.931 | 1.506 | 1.563 | 0.602 | ns |
+| Counter clock | 134 | 83 | 80 | 207 | MHz |
+| Code, 16-cycle window | 22 | 13 | 12 | 33 | counts |
+| Code error against the period | 0.53 | 0.28 | 0.79 | 0.20 | counts |
+| Supply current with the ring enabled | 2.28 | 1.28 | 1.26 | 3.92 | mA |
+| Isolated gate delay D∞ | 93.8 | 169.9 | 176.4 | 62.2 | ps |
+| Stable delay D*, separation bench | 115.0 | 197.2 | 203.9 | 74.9 | ps |
+| Slope at the stable point | -0.57 | -0.48 | -0.51 | -0.56 | |
+| Rejection edge S_r | 356 | 418 | 433 | 227 | ps |
+| First-lap margin (D0 + 3 D∞) / S_r | 1.08 | 1.62 | 1.61 | 1.12 | |
+| Region margin S_2 / S* | 1.10 | 1.08 | 1.08 | 1.10 | |
+| Impulse ratio, two-pulse over one-pulse ring | 0.23 | 0.57 | 0.83 | 0.25 | |
+| Spacing decay three laps after the impulse | 0.084 | 0.067 | 0.069 | 0.088 | |
 
-At 1.2 V and 27 C the ring runs at 1.058 ns on ss devices and 0.693 ns on ff devices, a
-process ratio of 1.53. Over 30 mismatch samples at tt the period spreads by 0.46 %
-(sigma over mean). The ring period divided by eight is a little longer than D* from the
-separation bench (106.8 against 101.4 ps at tt). The ring adds route estimates and the tap
-load on stage 7, and its pulses are shaped by the gates themselves.
+At 1.2 V and 27 C the ring runs at 1.177 ns on ss devices and 0.734 ns on ff devices, a
+process ratio of 1.60. Over 30 mismatch samples at tt the period spreads by 0.29 % (sigma
+over mean). The macro bench at ff_cold draws 3.92 mA, above the 3 mA that the
+specification states at the typical corner only.
+
+The plot below is still that of the first cut's gate on the schematic netlist, before the
+lag resistor, and is to be made anew from the drawn gate.
 
 ![Delay against separation](plots/separation.png)
 

@@ -1,10 +1,10 @@
 # Tap buffer and prescaler
 
-The tap buffer is two skewed inverters. The first has a strong NMOS and the second a strong PMOS, so the leading edge of the stage 7 pulse goes through fast and the pulse comes out wider than it went in. In the ring at ff_cold the 130 ps pulse at s7 leaves the buffer about 181 ps wide (a scratch ngspice run of the ring with its tap load). Its input is 1.5 um of gate, 3.2 fF at tt, which is 1.9 times a 1 um by 0.13 um NMOS gate.
+The tap buffer is two inverters near their switching balance (0.5 um NMOS and 1.0 um PMOS, then 1.0 um and 2.0 um), so the stage 7 pulse keeps about its width. Its input is 1.5 um of gate, 3.2 fF at tt, which is 1.9 times a 1 um by 0.13 um NMOS gate. An earlier buffer with skewed inverters widened the pulse by 43 ps at ff_cold, which left the prescaler too short a low phase once the gate's pulses grew wider.
 
 The prescaler is four TSPC divide-by-two stages, each a falling-edge flip-flop with its output fed back to D, and an output inverter, 38 transistors in all. The high phase of the clock precharges y low and sets x, and the evaluation and the output swing happen in the low phase. Stage 1 runs on the tap pulses, and stages 2 to 4 are half its width as their clocks are square waves at half the rate or less. The stage routes are plain capacitors (Cw_div1 to Cw_div3, 2.1 fF each, the value of a minimum cap_cmim at tt), estimates until the cell is drawn.
 
-The ring's pulses are wide, so the low phase of tap_clk is short, and it is the low phase that limits stage 1. At ff_cold tap_clk is high for 181 ps and low for 100 ps of every 283 ps.
+Stage 1's output pull-down is 1.0 um, twice its first size, so div1, which clocks stage 2, falls fully within a short high phase of the tap.
 
 ## Bench
 
@@ -12,20 +12,20 @@ The prescaler bench holds two circuits in one transient and writes them to presc
 
 The first circuit is the ring itself, enabled through a kit buffer as in the ring bench. From 12 ns on, the extractor counts the tap pulses in every ctr_clk period (ratio), takes the shortest ctr_clk period (counter_clock_mhz) and the shortest low phase of tap_clk (ring_low_phase_ps). Every edge is taken at half supply.
 
-The second circuit drives the tap buffer from a pulse gate loaded as stage 7 is in the ring, with the tap buffer, a fourth gate and 3 fF on its output. Two more gates stand ahead of it, fed by a bench source through 1 kOhm and an inverter, so the pulse that reaches the tap has the width the gates make themselves. The gates take en through 2 kOhm from a bench source, and inj is tied low. A first run of 2.4 ns measures the loaded gate delay from one pulse (99.8 ps at tt). The main run then sends 74 pulses whose period starts at 5 gate delays and shortens by 0.03 gate delays every pulse. The pulse width stays about the same, so the low phase of tap_clk shrinks by about 3 ps a pulse at tt.
+The second circuit drives the tap buffer from one pulse gate loaded as stage 7 is in the ring, with the tap buffer, a fourth gate and 3 fF of tap route on its output, fed by a bench source through 1 kOhm and an inverter. The gate makes its pulse width itself. A chain of three gates, tried first, dropped pulses near the ring's own spacing, because the repulsion adds up along the chain. The gates take en through 2 kOhm from a bench source, and inj is tied low. A first run of 2.4 ns measures the loaded gate delay from one pulse. The main run then sends 74 pulses whose period starts at 6 gate delays and shortens by 0.03 gate delays every pulse. The pulse width stays about the same, so the low phase of tap_clk shrinks pulse by pulse.
 
-The first 16 pulses are left out. After them the prescaler divides correctly as long as every stage output crosses half supply exactly once between two falls of its clock (tap_clk for stage 1, the stage before for the others) and every ctr_clk half period spans 8 tap pulses. low_phase_min_ps is the shortest low phase of tap_clk before the first pulse that breaks either rule, and low_phase_margin is ring_low_phase_ps over low_phase_min_ps. The judged pulses start above the ring's own low phase at every corner run (174 ps against 149 ps at tt).
+The first 16 pulses are left out. After them the prescaler divides correctly as long as every stage output crosses half supply exactly once between two falls of its clock (tap_clk for stage 1, the stage before for the others) and every ctr_clk half period spans 8 tap pulses. low_phase_min_ps is the shortest low phase of tap_clk before the first pulse that breaks either rule, and low_phase_margin is ring_low_phase_ps over low_phase_min_ps. Where the driving gate drops or merges a pulse first (a period or high phase 25 % longer than the one before), the sweep ends there and the figure is only the shortest low phase that the gate delivered, which the extractor notes.
 
-| Corner | Ring tap low phase (ps) | Shortest dividing low phase (ps) | Margin | Ratio | ctr_clk (MHz) | Run |
-|---|---|---|---|---|---|---|
-| tt | 149.5 | 122.6 | 1.22 | 16 | 146.3 | `signoff sim signoff/braidmon.toml prescaler --corner tt` |
-| ss_hot | 246.7 | 190.6 | 1.29 | 16 | 91.1 | `signoff sim signoff/braidmon.toml prescaler --corner ss_hot` |
-| ss_cold | 248.7 | 188.8 or less | 1.32 or more | 16 | 90.4 | `signoff sim signoff/braidmon.toml prescaler --corner ss_cold` |
-| ff_cold | 100.0 | 77.8 | 1.29 | 16 | 220.8 | `signoff sim signoff/braidmon.toml prescaler --corner ff_cold` |
+| Corner | Ring tap low phase (ps) | Shortest dividing low phase (ps) | Margin | Ratio | ctr_clk (MHz) |
+|---|---|---|---|---|---|
+| tt | 240.8 | 218.1 or less | 1.10 or more | 16 | 134.2 |
+| ss_hot | 404.0 | 399.3 | 1.01 | 16 | 83.0 |
+| ss_cold | 435.8 | 403.4 or less | 1.08 or more | 16 | 80.0 |
+| ff_cold | 150.8 | 131.7 or less | 1.15 or more | 16 | 207.2 |
 
-At tt, ss_hot and ff_cold stage 2 fails first. In a low phase of 118 ps at tt, div1 only falls to 0.39 V, and stage 2, which evaluates while div1 is low, leaves div2 at 0.54 to 0.61 V. At ss_cold the gates drop pulses from a period of about 620 ps (3.8 gate delays) on, before the prescaler miscounts, so 188.8 ps is the shortest low phase the gates deliver. The extractor notes this, and the margin there is a lower bound.
+These come from the prescaler bench inside the CI run of commit 2b41e10 (`signoff run signoff/braidmon.toml`), with the extracted ring core. At tt, ss_cold and ff_cold the gate dropped a pulse before the prescaler miscounted, so the margin is a lower bound. Only at ss_hot did the prescaler miscount first. The row of at least 1.2 is listed in signoff/pending until a faster driver reaches the prescaler's own limit.
 
-One run takes 46 s of CPU at tt, 47 s at ff_cold, 68 s at ss_hot and 66 s at ss_cold (one ngspice thread and the extractor).
+One run took about 1.3 min at tt in the CI run (one ngspice thread among eight).
 
 ## Failures met
 
