@@ -57,6 +57,6 @@ Cw_div3 div3 vss 2.1f
 
 * output buffer
 XM37 out div4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeps the route load off the dynamic div4
-XM38 out div4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ twice the NMOS for equal edges into 20 fF of route
+XM38 out div4 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 $ twice the NMOS for equal edges into the kit buffer at the counter
 
 .ends prescaler

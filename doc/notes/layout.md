@@ -6,7 +6,7 @@ Both cells are drawn by one klayout.db script, `layout/draw.py`, from the kit's 
 
 The NMOS row stands on the vss rail at the bottom, and the PMOS row hangs from the vdd rail, which carries a single long ntap1. Between the rows runs a channel of Metal3 tracks at a 0.42 um pitch. Gate contacts sit at the edges of the channel, and drains and gate contacts reach their tracks on Metal2 risers. The input devices' drains (MNIN, MNINJ) and the PMOS drains on x (MPRST, MPH) face each other across the channel in one column, so Vcrit is one riser and one track. The PMOS gates on x (MPK, MPE, MPO2) take their poly straight across the channel from the NMOS gates below, which leaves x with short stubs to three gate contacts and nothing running alongside its track. In the extracted netlist x carries 4.6 fF of wiring capacitance in all.
 
-The 13 um rppd lies across the top of the cell, with its rl end on the left, nearest MPRST. The MIM capacitors sit above the devices, between Metal5 and TopMetal1. XCR covers the left part of the NMOS row and takes r on a Metal5 island above its plate. XCO sits at the right, next to the out track. Both bottom plates go down to the vss rail through via stacks. The ptaps under the vss rail keep every N+ area within 20 um of a tie, also in the ring core.
+The rppd (0.9 um by 13 um) lies across the top of the cell, with its rl end on the left, nearest MPRST. The MIM capacitors sit above the devices, between Metal5 and TopMetal1. XCR covers the left part of the NMOS row and takes r on a Metal5 island above its plate. XCO sits at the right, next to the out track. Both bottom plates go down to the vss rail through via stacks. The ptaps under the vss rail keep every N+ area within 20 um of a tie, also in the ring core.
 
 in and out run on one Metal3 level over the NMOS row to the left and right cell edges, so gates placed side by side chain without a wire. en and inj end on Metal3 pads, which the ring core reaches from above on Metal4.
 
@@ -54,23 +54,16 @@ Labels in ring_core mark the ports en, s7, vdd and vss and the ring nets s0 to s
 | LVS | match | match |
 | own LU.b and wide-line checks | 0 violations | 0 violations |
 
-The whole `signoff run signoff/pulse_gate.toml` signs off. The slope row on the extracted gate:
+The figures below come from the CI run of commit 2b41e10 (`bash .ci/run` on a clean clone), with the final 3.8 kohm lag resistor. `signoff run signoff/pulse_gate.toml` and `signoff run signoff/ring_core.toml` both sign off there.
 
-| Corner | Slope at D = S/4 | Isolated delay (ps) | Output pulse (ps) |
-|---|---|---|---|
-| tt | -0.515 | 100.1 | 242 |
-| ss_hot | -0.312 | 186.1 | 391 |
-| ss_cold | -0.332 | 194.1 | 389 |
-| ff_cold | -0.507 | 66.4 | 161 |
+| Corner | Slope at D = S/4, extracted gate | Isolated delay (ps) |
+|---|---|---|
+| tt | -0.566 | 93.8 |
+| ss_hot | -0.483 | 169.9 |
+| ss_cold | -0.515 | 176.4 |
+| ff_cold | -0.556 | 62.2 |
 
-The whole `signoff run signoff/ring_core.toml` does not sign off yet. The spacing row on the extracted ring is met at three corners and has no value at ss_cold, where each ring keeps only one of its two pulses.
-
-| Corner | Spacing after every enable | Longest settle (ns) | Injector lead (en edge times) |
-|---|---|---|---|
-| tt | 0.49999 to 0.50001 | 2.17 | 4.61 |
-| ss_hot | 0.49999 to 0.50003 | 3.43 | 5.17 |
-| ss_cold | no value (1 pulse) | | 5.71 |
-| ff_cold | 0.49993 to 0.50003 | 1.45 | 4.22 |
+The extracted ring keeps two pulses after every enable at all four corners, with every spacing between 0.49995 and 0.50009 and the longest settling at 3.53 ns (ss_cold). The drawn ring core measures 1939.6 um2 in that run.
 
 ## Failures met
 
@@ -112,6 +105,6 @@ x now has a track level of its own, in and out moved over the NMOS row, the PMOS
 
 `klayout -zz -r` exits with status 0 after `sys.exit("message")`. A missing PCell library then gave no GDS and no error. The script raises an exception instead, which KLayout turns into status 1.
 
-### One pulse left at ss_cold (open)
+### One pulse left at ss_cold
 
-In the enable bench at ss_cold both injected stages fire together, and both pulses survive the first lap. Stages 0 and 4 then take up to 344 ps and 316 ps on the next pulses, against about 165 ps at the other stages, and the third pulse from s7 reaches stage 0 only 0.48 ns after its last firing and is rejected. Stage 0 is the one whose input s7 also carries the tap buffer and the Metal4 route at the left end of the ring (4.9 fF of wiring on s3 and s7, 3.9 fF on the other ring nets). A scratch run of the same extracted ring without any wiring capacitance on s0 to s7 lost both pulses on the first lap instead, since the bare ring stages take about 136 ps and the pair comes back to stages 0 and 4 before S_r. The ring at ss_cold therefore fails with more load and with less, which points at the margins of the gate (region_margin 1.05) rather than at one route. The separation bench also loads its gate more than a ring stage is loaded, so its first_lap_margin (1.58 at ss_cold) is higher than the ring shows.
+In the enable bench at ss_cold both injected stages fire together, and both pulses survive the first lap. Stages 0 and 4 then take up to 344 ps and 316 ps on the next pulses, against about 165 ps at the other stages, and the third pulse from s7 reaches stage 0 only 0.48 ns after its last firing and is rejected. Stage 0 is the one whose input s7 also carries the tap buffer and the Metal4 route at the left end of the ring (4.9 fF of wiring on s3 and s7, 3.9 fF on the other ring nets). A scratch run of the same extracted ring without any wiring capacitance on s0 to s7 lost both pulses on the first lap instead, since the bare ring stages take about 136 ps and the pair comes back to stages 0 and 4 before S_r. The ring at ss_cold therefore fails with more load and with less, which points at the margins of the gate (region_margin 1.05) rather than at one route. The separation bench also loads its gate more than a ring stage is loaded, so its first_lap_margin (1.58 at ss_cold) is higher than the ring shows. This was the first layout with the 7 kohm lag resistor. The resistor is now 3.8 kohm, drawn 0.9 um wide and 13 um long so that its heads and their routes stay where they were (a 7 um long resistor moved the rl head onto another net and LVS failed). The ring then keeps both pulses at ss_cold, as recorded in doc/notes/ring.md. The bench's route estimates between abutting gates were removed as well, as they counted the wiring twice on the extracted gates.

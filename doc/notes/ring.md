@@ -174,3 +174,11 @@ ring then kept both pulses at ss_cold in the nominal ring bench and in 8 of 8 mi
 samples (`signoff sim signoff/braidmon.toml ring --corner ss_cold --samples 8`), and the
 enable bench gave two pulses after every enable there. The slope on the extracted gate
 is -0.48 to -0.57 at the four corners (`signoff sim signoff/braidmon.toml separation`).
+
+## Injector lead read from the supply ramp
+
+In the first full run with the drawn ring the enable bench gave an injector lead of 0.37
+edge times at ss_cold. The 10 % crossing of the buffered enable was taken during the 1 ns
+supply ramp, where en_buf rises briefly before the enable buffer's input is defined. Both
+measures now start 1.5 ns into the run, after the ramp, and the lead at ss_cold reads
+4.34 in the schematic run and 5.71 in the CI run of commit 2b41e10.
