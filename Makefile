@@ -28,7 +28,7 @@ help:
 	@echo "make rules GDS=... CELL=...     own LU.b and wide-line spacing checks on a GDS"
 	@echo "make check                      test, signoff and the pending list (what CI runs)"
 	@echo "make crossings                   shortest benches at the crossings of the ranges (outside CI)"
-	@echo "make matching                    ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
+	@echo "make matching CORNERS_JOBS=8      ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
 
 build: synth cosim layout
 

@@ -16,13 +16,18 @@ NOISE_FACTOR = 3
 # spacing error must stand this far above the spacing noise before the impulse
 DECAY_NOISE_FACTOR = 10
 
+# largest share of the one-pulse offset that the fit's drift may take
+DRIFT_SHARE = 0.1
+
 
 def phase_offsets(edges, at, pulses, fit_laps=20, fit_window=None, skip_laps=20, laps=10):
     """Mean residual of each pulse after the impulse against its own line t = t0 + n T.
 
     The pulses of a ring alternate at one tap, so edge i belongs to pulse i mod pulses
-    and each pulse gets its own fit. Returns the offsets and the largest rms residual
-    of the fits, which is the timing noise of the record.
+    and each pulse gets its own fit. Returns the offsets, the largest rms residual of the
+    fits (the timing noise of the record) and the drift: how far apart the lines fitted to
+    the two halves of the window land on the averaged laps. A ring still settling from
+    start-up in the window shows a large drift.
     """
     if (fit_window is None and fit_laps < 3) or skip_laps < 0 or laps < 1:
         raise ExtractionError("need at least 3 fitted laps and 1 averaged lap")
@@ -32,6 +37,7 @@ def phase_offsets(edges, at, pulses, fit_laps=20, fit_window=None, skip_laps=20,
     gap = float(np.median(np.diff(edges)))
     offsets = []
     noise = 0.0
+    drift = 0.0
     for pulse in range(pulses):
         own = edges[pulse::pulses]
         lap = np.arange(own.size, dtype=float)
@@ -65,7 +71,13 @@ def phase_offsets(edges, at, pulses, fit_laps=20, fit_window=None, skip_laps=20,
                                   "a pulse was lost or added at the tap")
         offsets.append(float(residual.mean()))
         noise = max(noise, float(np.sqrt(np.mean(spread ** 2))))
-    return offsets, noise
+
+        # each half of the window extrapolated to the averaged laps
+        if fit.size >= 6:
+            halves = [np.polyval(np.polyfit(lap[half], own[half], 1), lap[chosen]).mean()
+                      for half in np.array_split(fit, 2)]
+            drift = max(drift, abs(halves[0] - halves[1]))
+    return offsets, noise, drift
 
 
 def spacing_decay(edges, at, laps=3, noise_edges=20):
@@ -119,11 +131,11 @@ def post_impulse(report, run_dir, vdd, at, fit_laps=20, fit_window=None, skip_la
     tap_two = column(data, "a7")
     tap_one = column(data, "b3")
     try:
-        two, _ = phase_offsets(rising(time, tap_two, vdd / 2), at, 2, **options)
+        two, _, drift_two = phase_offsets(rising(time, tap_two, vdd / 2), at, 2, **options)
     except ExtractionError as error:
         raise ExtractionError(f"two-pulse ring: {error}") from None
     try:
-        one, noise = phase_offsets(rising(time, tap_one, vdd / 2), at, 1, **options)
+        one, noise, drift_one = phase_offsets(rising(time, tap_one, vdd / 2), at, 1, **options)
     except ExtractionError as error:
         raise ExtractionError(f"one-pulse ring: {error}") from None
 
@@ -135,6 +147,13 @@ def post_impulse(report, run_dir, vdd, at, fit_laps=20, fit_window=None, skip_la
     if offset_one <= max(SMALLEST_OFFSET, NOISE_FACTOR * noise):
         raise ExtractionError(f"one-pulse ring shows no phase offset after the impulse "
                               f"({offset_one * 1e12:.4f} ps against {noise * 1e12:.4f} ps rms timing noise)")
+
+    # a fit that still holds the start-up transient moves both offsets
+    drift = max(drift_one, drift_two)
+    if drift > DRIFT_SHARE * offset_one:
+        raise ExtractionError(f"the rings are still settling in the fit window: its two halves "
+                              f"differ by {drift * 1e12:.3f} ps on the averaged laps against a "
+                              f"one-pulse offset of {offset_one * 1e12:.3f} ps; fit later laps")
 
     try:
         decay, first = spacing_decay(rising(time, column(data, "a3"), vdd / 2), at)

@@ -37,10 +37,14 @@ def stage3_edges(hit_b, decay, hit=10e-12):
     return np.concatenate([pulse_a, pulse_b])
 
 
-def impulse_record(path, shift_a, shift_b, shift_one, decay=0.1, hit=10e-12, hit_b=True):
+def impulse_record(path, shift_a, shift_b, shift_one, decay=0.1, hit=10e-12, hit_b=True, settle=0.0):
     laps = np.arange(1.1e-9, T_END - 0.5e-9, TWO_PERIOD)
     pulse_a = displaced(laps, shift_a)
     pulse_b = displaced(laps + 0.48 * TWO_PERIOD, shift_b)
+
+    # start-up: the two-pulse ring runs slow at first and settles with a 3 ns time constant
+    pulse_a = pulse_a + settle * np.exp(-pulse_a / 3e-9)
+    pulse_b = pulse_b + settle * np.exp(-pulse_b / 3e-9)
     one = displaced(np.arange(1.3e-9, T_END - 0.5e-9, ONE_PERIOD), shift_one)
     time = time_axis(T_END, seed=5)
     return write_wrdata(path, {
@@ -75,6 +79,21 @@ def test_fit_window_option(tmp_path):
     impulse_record(tmp_path / "impulse.txt", 4e-12, 2e-12, 8e-12)
     code, figures, err = run_post(["impulse", "--at", str(AT), "--fit-window", "5e-9", "35e-9",
                                    "--skip-laps", "10", "--laps", "5"], tmp_path)
+    assert code == 0, err
+    assert dict(figures)["ratio"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_fit_over_the_start_up_fails(tmp_path):
+    impulse_record(tmp_path / "impulse.txt", 5e-12, 5e-12, 10e-12, settle=30e-12)
+    code, _, err = run_post(["impulse", "--at", str(AT)], tmp_path)
+    assert code != 0
+    assert "still settling" in err
+
+
+def test_fit_after_the_start_up_passes(tmp_path):
+    impulse_record(tmp_path / "impulse.txt", 5e-12, 5e-12, 10e-12, settle=30e-12)
+    code, figures, err = run_post(["impulse", "--at", str(AT), "--fit-window", "20e-9", str(AT)],
+                                  tmp_path)
     assert code == 0, err
     assert dict(figures)["ratio"] == pytest.approx(0.5, abs=0.02)
 

@@ -78,6 +78,29 @@ and 0.046 ps, because its stage had not begun to switch 20 ps after the input ed
 dip now bottoms halfway between stage 2's input and output edges in both rings, at 300 mV,
 which gives offsets of 1.2 to 4.7 ps.
 
+## Impulse offsets fitted over the start-up
+
+With the extracted gates, the impulse ratio read 0.83 at ss_cold and 0.57 at ss_hot. The
+extractor fitted each pulse's line to the 20 laps before the impulse at 39.9 ns. At the ss
+corners the two-pulse ring makes only about 25 laps by then, so the fit started at 8.6 ns,
+while the ring still settled from start-up (lap periods of 1572.1, 1568.6 and 1570.3 ps
+against 1569.93 ps settled). The fitted period was off by 0.01 to 0.02 ps, which grows to
+0.5 to 0.7 ps over the 20 to 30 laps that follow, as large as the offsets themselves. The
+one-pulse ring (laps of 794 ps) was settled in its window, so only the numerator moved.
+Summed lap by lap against the settled period, the two pulses at ss_cold carry 1.44 and
+1.53 ps against 2.74 ps for the one-pulse ring.
+
+The impulse bench now fits the edges between 20 ns and the impulse, and the extractor fits
+each half of that window on its own and fails when the two lines land more than a tenth of
+the one-pulse offset apart on the averaged laps. The old 20-lap fit fails that test at
+ss_cold (3.3 ps apart) and at ss_hot (1.1 ps). With the window, re-read from the same
+scratch runs of the impulse bench (`signoff sim signoff/braidmon.toml impulse`, one corner a
+run), the ratio is 0.23 at tt, 0.36 at ss_hot, 0.57 at ss_cold and 0.25 at ff_cold, and the
+halves land 0.005 to 0.07 ps apart.
+
+The one-pulse ring runs about 1 % slower than the two-pulse ring (471.8 against 467.5 ps
+per pulse at tt), because its tap load sits on one gate in four instead of one in eight.
+
 ## Coarse separation grid near the knee
 
 The first separation bench swept fixed separations of 20 to 50 ps steps. Near the knee
