@@ -12,6 +12,7 @@ include mk/logic.mk
 include mk/rules.mk
 include mk/corners.mk
 include mk/layout.mk
+include mk/plots.mk
 
 .PHONY: all help build test signoff sim macro check pending clean
 
@@ -25,10 +26,11 @@ help:
 	@echo "make macro                      the whole macro at the typical corner"
 	@echo "make layout                     GDS of pulse_gate and ring_core in build/gds"
 	@echo "make layout-plot                doc/plots/ring_core_layout.png from the drawn ring_core"
+	@echo "make plots PLOTS_JOBS=8         datasheet plots in doc/plots from the benches at four corners (outside CI)"
 	@echo "make rules GDS=... CELL=...     own LU.b and wide-line spacing checks on a GDS"
 	@echo "make check                      test, signoff and the pending list (what CI runs)"
-	@echo "make crossings                   shortest benches at the crossings of the ranges (outside CI)"
-	@echo "make matching CORNERS_JOBS=8      ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
+	@echo "make crossings CORNERS_JOBS=8    shortest benches at the crossings of the ranges (outside CI)"
+	@echo "make matching CORNERS_JOBS=8    ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
 
 build: synth cosim layout
 
