@@ -29,8 +29,8 @@ help:
 	@echo "make plots PLOTS_JOBS=8         datasheet plots in doc/plots from the benches at four corners (outside CI)"
 	@echo "make rules GDS=... CELL=...     own LU.b and wide-line spacing checks on a GDS"
 	@echo "make check                      test, signoff and the pending list (what CI runs)"
-	@echo "make crossings CORNERS_JOBS=8    shortest benches at the crossings of the ranges (outside CI)"
-	@echo "make matching CORNERS_JOBS=8    ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
+	@echo "make crossings CORNERS_JOBS=8   shortest benches at the crossings of the ranges (outside CI)"
+	@echo "make matching CORNERS_JOBS=8   ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
 
 build: synth cosim layout
 
