@@ -81,7 +81,7 @@ the layout's failures are in doc/notes/layout.md.
 
 The tools come with the machine image: ngspice 45, Icarus Verilog 13, Yosys with
 read_slang, KLayout 0.30, Magic, Netgen and the IHP SG13G2 PDK under `$PDK_ROOT`. Python
-needs numpy, pytest and the klayout module. `make help` lists the targets, and
+needs numpy, pytest and the klayout module, and `make plots` also needs matplotlib. `make help` lists the targets, and
 `make sim BENCH=separation CORNER=tt` runs one bench at one corner.
 
 Run the whole macro at the typical corner, with the counter co-simulated, and print its
