@@ -13,6 +13,7 @@ include mk/rules.mk
 include mk/corners.mk
 include mk/layout.mk
 include mk/plots.mk
+include mk/times.mk
 
 .PHONY: all help build test signoff sim macro check pending clean
 
@@ -29,6 +30,7 @@ help:
 	@echo "make plots PLOTS_JOBS=8         datasheet plots in doc/plots from the benches at four corners (outside CI)"
 	@echo "make rules GDS=... CELL=...     own LU.b and wide-line spacing checks on a GDS"
 	@echo "make check                      test, signoff and the pending list (what CI runs)"
+	@echo "make -j6 bench-times            CPU time of each bench at tt (outside CI)"
 	@echo "make crossings CORNERS_JOBS=8   shortest benches at the crossings of the ranges (outside CI)"
 	@echo "make matching CORNERS_JOBS=8   ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
 
