@@ -32,7 +32,7 @@ help:
 	@echo "make check                      test, signoff and the pending list (what CI runs)"
 	@echo "make -j6 bench-times            CPU time of each bench at tt (outside CI)"
 	@echo "make crossings CORNERS_JOBS=8   shortest benches at the crossings of the ranges (outside CI)"
-	@echo "make matching CORNERS_JOBS=8   ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
+	@echo "make matching CORNERS_JOBS=8    ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
 
 build: synth cosim layout
 
