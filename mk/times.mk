@@ -10,7 +10,7 @@ TIMED_BENCHES ?= separation enable ring impulse macro prescaler
 $(TIMES_BUILD)/%.cpu: build
 	mkdir -p $(TIMES_BUILD)
 	cd $(TIMES_ROOT) && /usr/bin/time -f "$* %U %S" -o $@.part \
-	  signoff sim signoff/braidmon.toml $* --corner tt --samples 1 -j 1 --out $(TIMES_BUILD)/$* > $(TIMES_BUILD)/$*.log
+	  signoff sim signoff/braidmon.toml $* --corner tt --samples 0 -j 1 --out $(TIMES_BUILD)/$* > $(TIMES_BUILD)/$*.log
 	mv $@.part $@
 
 bench-times: $(foreach bench,$(TIMED_BENCHES),$(TIMES_BUILD)/$(bench).cpu)
