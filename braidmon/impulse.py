@@ -128,8 +128,8 @@ def post_impulse(report, run_dir, vdd, at, fit_laps=20, fit_window=None, skip_la
         raise ExtractionError(f"--at {at:g} s is outside the record ({time[0]:g} to {time[-1]:g} s)")
     options = dict(fit_laps=fit_laps, fit_window=fit_window, skip_laps=skip_laps, laps=laps)
 
-    tap_two = column(data, "a7")
-    tap_one = column(data, "b3")
+    tap_two = column(data, "two_s7")
+    tap_one = column(data, "one_s3")
     try:
         two, _, drift_two = phase_offsets(rising(time, tap_two, vdd / 2), at, 2, **options)
     except ExtractionError as error:
@@ -156,7 +156,7 @@ def post_impulse(report, run_dir, vdd, at, fit_laps=20, fit_window=None, skip_la
                               f"one-pulse offset of {offset_one * 1e12:.3f} ps; fit later laps")
 
     try:
-        decay, first = spacing_decay(rising(time, column(data, "a3"), vdd / 2), at)
+        decay, first = spacing_decay(rising(time, column(data, "two_s3"), vdd / 2), at)
     except ExtractionError as error:
         raise ExtractionError(f"two-pulse ring, stage 3: {error}") from None
 

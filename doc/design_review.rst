@@ -124,8 +124,12 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - minor
      - The impulse bench skips 20 laps after the impulse before it measures, and hits both
        rings halfway between stage 2's input and output edges, so the phase is the same at
-       every corner.
-     - ``impulse.ratio`` at every corner (0.47 to 0.51).
+       every corner. Each pulse's line is fitted to its edges from 20 ns up to the impulse,
+       after the start-up has settled, and the extractor fails when the two halves of that
+       window disagree by more than a tenth of the one-pulse offset. A fit over the last 20
+       laps had reached back into the start-up at the ss corners and read 0.83 at ss_cold.
+     - ``impulse.ratio`` at every corner, ``tests/test_impulse.py`` (a ring still settling
+       in the fit window fails, and passes with a later window).
    * - S1
      - With pulses that share nothing, the mean of the two pulses' offsets is 0.5 of the
        one-pulse offset, so the impulse row could not tell a sharing ring from one that

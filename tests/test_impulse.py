@@ -49,9 +49,9 @@ def impulse_record(path, shift_a, shift_b, shift_one, decay=0.1, hit=10e-12, hit
     time = time_axis(T_END, seed=5)
     return write_wrdata(path, {
         "time": time,
-        "v(xtwo.a7)": pulse_wave(time, np.concatenate([pulse_a, pulse_b])),
-        "v(xone.b3)": pulse_wave(time, one),
-        "v(xtwo.a3)": pulse_wave(time, stage3_edges(hit_b, decay, hit)),
+        "v(two_s7)": pulse_wave(time, np.concatenate([pulse_a, pulse_b])),
+        "v(one_s3)": pulse_wave(time, one),
+        "v(two_s3)": pulse_wave(time, stage3_edges(hit_b, decay, hit)),
     })
 
 
@@ -125,9 +125,9 @@ def test_lost_edge_fails():
 
 def test_missing_tap_fails(tmp_path):
     time = time_axis(10e-9)
-    write_wrdata(tmp_path / "impulse.txt", {"time": time, "v(xtwo.a7)": 0 * time})
+    write_wrdata(tmp_path / "impulse.txt", {"time": time, "v(two_s7)": 0 * time})
     code, figures, err = run_post(["impulse", "--at", "5e-9"], tmp_path)
-    assert code != 0 and "b3" in err
+    assert code != 0 and "one_s3" in err
 
 
 # Spacing error left three laps after the impulse
@@ -163,8 +163,8 @@ def test_missing_stage3_column_fails(tmp_path):
     time = time_axis(T_END, seed=5)
     write_wrdata(tmp_path / "impulse.txt", {
         "time": time,
-        "v(xtwo.a7)": pulse_wave(time, np.concatenate([displaced(laps, 10e-12), laps + 0.8e-9])),
-        "v(xone.b3)": pulse_wave(time, displaced(np.arange(1.3e-9, T_END - 0.5e-9, ONE_PERIOD), 10e-12)),
+        "v(two_s7)": pulse_wave(time, np.concatenate([displaced(laps, 10e-12), laps + 0.8e-9])),
+        "v(one_s3)": pulse_wave(time, displaced(np.arange(1.3e-9, T_END - 0.5e-9, ONE_PERIOD), 10e-12)),
     })
     code, figures, err = run_post(["impulse", "--at", str(AT)], tmp_path)
     assert code != 0 and figures == []

@@ -137,10 +137,10 @@ def plot_impulse(runs, out):
         data = read_wrdata(runs / "impulse" / corner / "impulse.txt")
         time = data["time"]
         half = VDD[corner] / 2
-        for pulse, (when, offset) in enumerate(residuals(rising(time, column(data, "a7"), half), 2)):
+        for pulse, (when, offset) in enumerate(residuals(rising(time, column(data, "two_s7"), half), 2)):
             axes.plot((when - IMPULSE_AT) * 1e9, offset, ".-", linewidth=0.8, markersize=3,
                       label=f"two-pulse ring, pulse {pulse}")
-        (when, offset), = residuals(rising(time, column(data, "b3"), half), 1)
+        (when, offset), = residuals(rising(time, column(data, "one_s3"), half), 1)
         axes.plot((when - IMPULSE_AT) * 1e9, offset, "k.-", linewidth=0.8, markersize=3,
                   label="one-pulse ring")
         axes.set_title(corner, fontsize=10)
