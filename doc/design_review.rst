@@ -45,9 +45,10 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - serious
      - The counter is cleared by a request and acknowledge pair before the window opens,
        and counts every ctr_clk edge at which the synchronised window is high.
-     - ``tests/logic/tb_braidmon_counter.sv`` (periods 4.0, 6.4, 9.6 ns and N = 16.1,
-       16.5, 16.9 at 24 phases, both windows), ``macro.code_error`` at every corner (0.62
-       counts at worst).
+     - The ``logic`` bench (benches/logic.sv around the ring model, ``logic.failures``):
+       counter clock periods of 4.0, 6.4 and 9.6 ns and N = 16.1, 16.5, 16.9 (256.1,
+       256.5, 256.9 in the long window) at 24 phases each, and ``macro.code_error`` at
+       every corner.
    * - R4
      - en reaches the ring with 200 to 400 ps edges, so an injector fired from en's
        midpoint meets feet that are only partly on and may leave 0 or 1 pulses.
@@ -111,8 +112,8 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - minor
      - The reference side waits for the window to be seen high and then low, and gives
        up after 8 reference cycles with stall set, code 0, ring_en low and done high.
-     - Testbench cases with ctr_clk stopped mid-window, stopped before the window and
-       never started, in both windows, each followed by a good conversion.
+     - ``logic`` bench cases with the model ring stopped mid-window, stopped before the
+       window and never started, in both windows, each followed by a good conversion.
    * - R12
      - The model ignored the tap load on stage 7.
      - minor
@@ -145,8 +146,8 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - serious
      - start acts on its rising edge, start and wsel are held three clk_ref cycles, done
        falls within those three cycles and rises again on completion or stall.
-     - Testbench handshake cases (stale done after wsel change, held start, done after
-       stall).
+     - ``logic`` bench handshake cases (stale code held with done, held start, done after
+       stall) and the reset test (``logic.unknown_outputs``).
    * - C1
      - The stable point sits at the knee of the delay-separation curve (S_2/S* of 1.04 to
        1.10), so extra forward delay from extraction moves it onto the flat part and the

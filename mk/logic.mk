@@ -1,4 +1,4 @@
-# Counter logic: synthesis, co-simulation module and RTL testbench
+# Counter logic: synthesis, co-simulation module and the logic bench around the ring model
 
 LOGIC_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 LOGIC_BUILD := $(LOGIC_ROOT)/build/counter
@@ -6,12 +6,12 @@ LOGIC_BUILD := $(LOGIC_ROOT)/build/counter
 PDK_ROOT ?= /opt/pdk
 IVERILOG ?= iverilog
 VVP ?= vvp
+PYTHON ?= python3
 YOSYS ?= yosys
 
 LOGIC_RTL := $(LOGIC_ROOT)/rtl/braidmon_counter.sv
 LOGIC_SYN := $(LOGIC_BUILD)/braidmon_counter_syn.v
 LOGIC_COSIM := $(LOGIC_BUILD)/braidmon_counter_cosim.vvp
-LOGIC_BENCH := $(LOGIC_BUILD)/tb_braidmon_counter.vvp
 
 .PHONY: synth cosim logic-test
 
@@ -29,11 +29,5 @@ $(LOGIC_COSIM): $(LOGIC_ROOT)/rtl/braidmon_counter_cosim.sv $(LOGIC_RTL)
 	mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -g2012 -s braidmon_counter_cosim -o $@ $^
 
-$(LOGIC_BENCH): $(LOGIC_ROOT)/tests/logic/tb_braidmon_counter.sv $(LOGIC_RTL)
-	mkdir -p $(LOGIC_BUILD)
-	$(IVERILOG) -g2012 -s tb_braidmon_counter -o $@ $^
-
-logic-test: $(LOGIC_BENCH)
-	cd $(LOGIC_BUILD) && $(VVP) -n $(LOGIC_BENCH) > tb_braidmon_counter.log; \
-	status=$$?; cat tb_braidmon_counter.log; test $$status -eq 0
-	grep -Eq '^[1-9][0-9]* passed, 0 failed$$' $(LOGIC_BUILD)/tb_braidmon_counter.log
+logic-test: $(LOGIC_RTL)
+	cd $(LOGIC_ROOT) && $(PYTHON) -m braidmon.logic --dir $(LOGIC_BUILD)/logic

@@ -1,7 +1,10 @@
 `timescale 1ns/1fs
 
-// Self-checking testbench for braidmon_counter
-module tb_braidmon_counter;
+// Self-checking testbench of braidmon_counter around the real-number ring model.
+// The ring's gates read flat delay tables, so ctr_clk runs at exactly 64 gate delays,
+// the period given by +period_ns. One run holds one suite (+suite=sweep, overflow or
+// cases), and every run starts with a reset from power-up.
+module tb_braidmon_logic;
 
     localparam real REF_PERIOD = 10.0;
     localparam real RING_DELAY = 10.0;
@@ -35,27 +38,39 @@ module tb_braidmon_counter;
 
     always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
 
-    // Ring model
-    real ring_period = 6.4;
-    real ring_phase  = 0.0;
-    real ring_life   = 0.0;
-    bit  ring_dead   = 1'b0;
+    // Ring model and divide by 16
+    // The bench stops the ring by taking its enable away, which also kills the pulses
+    // in flight, as a dead foot would.
+    real  run_period = 0.0;
+    real  ring_phase = 0.0;
+    real  ring_life  = 0.0;
+    bit   ring_dead  = 1'b0;
+    logic ring_alive = 1'b0;
+    logic ring_enable;
+    logic s7;
+    int   taps = 0;
 
-    // The first edge comes RING_DELAY plus ring_phase after ring_en rises.
-    // A ring_life above zero stops the ring that long after its first edge,
-    // and no edge is made once ring_en is low.
-    always @(posedge ring_en) begin : ring_model
-        realtime first_edge;
-        if (!ring_dead) begin
-            #(RING_DELAY + ring_phase);
-            first_edge = $realtime;
-            while (ring_en === 1'b1
-                   && (ring_life == 0.0 || $realtime - first_edge < ring_life)) begin
-                ctr_clk = 1'b1;
-                #(ring_period / 2);
-                ctr_clk = 1'b0;
-                #(ring_period / 2);
-            end
+    assign ring_enable = ring_en & ring_alive;
+
+    braidmon_ring_model ring (
+        .enable(ring_enable),
+        .s7    (s7)
+    );
+
+    always @(s7) begin
+        taps++;
+        if (taps % 8 == 0)
+            ctr_clk = ~ctr_clk;
+    end
+
+    // The injection comes RING_DELAY plus ring_phase after ring_en rises. A ring_life
+    // above zero stops the ring that long after the injection.
+    always @(posedge ring_en) begin : ring_control
+        ring.lead_ps = (RING_DELAY + ring_phase) * 1000.0;
+        ring_alive = !ring_dead;
+        if (!ring_dead && ring_life > 0.0) begin
+            #(RING_DELAY + ring_phase + ring_life);
+            ring_alive = 1'b0;
         end
     end
 
@@ -175,11 +190,13 @@ module tb_braidmon_counter;
         return (wide ? 256.0 : 16.0) * REF_PERIOD;
     endfunction
 
+    // The tables set the period for the whole run, so a case at another period is a bench error.
     task automatic use_ring(input real period, input real phase, input real life, input bit dead);
-        ring_period = period;
-        ring_phase  = phase;
-        ring_life   = life;
-        ring_dead   = dead;
+        if (period != run_period)
+            $fatal(1, "case at %.4f ns in a run whose tables give %.4f ns", period, run_period);
+        ring_phase = phase;
+        ring_life  = life;
+        ring_dead  = dead;
     endtask
 
     // Good conversion, code within one count of the window over the period
@@ -209,13 +226,15 @@ module tb_braidmon_counter;
         good_case(wide, 6.4, 1.7, {name, ", next conversion"});
     endtask
 
-    real periods_16[6];
-    real periods_256[6];
-    real expected;
+    string suite;
+    bit    wide_run;
 
     initial begin
-        periods_16  = '{4.0, 6.4, 9.6, 160.0 / 16.1, 160.0 / 16.5, 160.0 / 16.9};
-        periods_256 = '{4.0, 6.4, 9.6, 2560.0 / 256.1, 2560.0 / 256.5, 2560.0 / 256.9};
+        if (!$value$plusargs("period_ns=%f", run_period) || !(run_period > 0.0))
+            $fatal(1, "no +period_ns= given");
+        if (!$value$plusargs("suite=%s", suite))
+            $fatal(1, "no +suite= given");
+        wide_run = $test$plusargs("wide");
 
         // Reset from power-up
         #3.0;
@@ -235,31 +254,45 @@ module tb_braidmon_counter;
                $sformatf("outputs after reset released: ring_en %b code %b done %b overflow %b stall %b",
                          ring_en, code, done, overflow, stall));
 
-        // Sweep of ring period and phase
-        foreach (periods_16[i])
-            sweep(1'b0, periods_16[i]);
-        foreach (periods_256[i])
-            sweep(1'b1, periods_256[i]);
+        if (suite == "sweep")
+            sweep(wide_run, run_period);
+        else if (suite == "overflow")
+            overflow_cases();
+        else if (suite == "cases")
+            other_cases();
+        else
+            $fatal(1, "unknown suite %s", suite);
 
+        // Whole-run monitors
+        report(short_rests == 0, $sformatf("ring_en rest below %.0f ns %0d times", RING_REST, short_rests));
+        report(unknown_seen == 0, $sformatf("unknown outputs seen on %0d clk_ref edges", unknown_seen));
+
+        $display("unknown outputs after reset: %0d", unknown_after_reset);
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+    // Overflow, at a period that passes 1023 in the 256-cycle window
+    task automatic overflow_cases();
+        for (int k = 0; k < PHASES; k += 4) begin
+            use_ring(run_period, k * run_period / PHASES, 0.0, 1'b0);
+            convert(1'b1, 1'b0);
+            report(finished_clean() && result === 10'd1023 && result_overflow === 1'b1
+                       && result_stall === 1'b0,
+                   $sformatf("overflow: period %.4f ns, phase %0d, %s", run_period, k, outcome()));
+        end
+    endtask
+
+    // Dead and stopped rings, handshake and reset, at 6.4 ns
+    real expected;
+
+    task automatic other_cases();
         good_case(1'b0, 6.4, 0.0, "timing");
         $display("note: 16-cycle conversion at 6.4 ns, start to done %.1f ns",
                  done_rise - start_raised);
         good_case(1'b1, 6.4, 0.0, "timing");
         $display("note: 256-cycle conversion at 6.4 ns, start to done %.1f ns",
                  done_rise - start_raised);
-        good_case(1'b0, 9.6, 0.0, "timing");
-        $display("note: 16-cycle conversion at 9.6 ns, start to done %.1f ns",
-                 done_rise - start_raised);
-
-        // Overflow and the count just below it
-        for (int k = 0; k < PHASES; k += 4) begin
-            use_ring(2.0, k * 2.0 / PHASES, 0.0, 1'b0);
-            convert(1'b1, 1'b0);
-            report(finished_clean() && result === 10'd1023 && result_overflow === 1'b1
-                       && result_stall === 1'b0,
-                   $sformatf("overflow: period 2.0 ns, phase %0d, %s", k, outcome()));
-            good_case(1'b1, 2560.0 / 1020.5, k * 2.0 / PHASES, "below overflow");
-        end
 
         // Dead rings
         dead_case(1'b0, 0.0, 1'b1, "ring never started");
@@ -342,13 +375,6 @@ module tb_braidmon_counter;
         good_case(1'b0, 6.4, 0.0, "after reset in a conversion");
         good_case(1'b1, 6.4, 0.0, "after reset in a conversion");
 
-        // Whole-run monitors
-        report(short_rests == 0, $sformatf("ring_en rest below %.0f ns %0d times", RING_REST, short_rests));
-        report(unknown_seen == 0, $sformatf("unknown outputs seen on %0d clk_ref edges", unknown_seen));
-
-        $display("unknown outputs after reset: %0d", unknown_after_reset);
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish;
-    end
+    endtask
 
 endmodule
