@@ -1,4 +1,4 @@
-"""Whole-macro figures: code against the ring period, counter clock and supply current."""
+"""Whole-macro figures: code against the ring period, counter clock and supply current with its parts."""
 
 from pathlib import Path
 
@@ -6,6 +6,7 @@ import numpy as np
 
 from braidmon import ExtractionError
 from braidmon.edges import falling, rising, within
+from braidmon.power import counter_current
 from braidmon.ring import periods, worst_max
 from braidmon.wave import column, read_wrdata, supply_columns
 
@@ -78,7 +79,10 @@ def post_macro(report, run_dir, vdd, window_ns, enabled, bits=10, supplies=None)
     implied = window_ns / (8 * period * 1e9)
 
     current = -sum(data[name] for name in supply)
-    idd = window_mean(time, current, t_from, t_to)
+    idd_ring = window_mean(time, current, t_from, t_to)
+
+    # The co-simulated counter draws nothing in ngspice, so its share comes from its VCD.
+    counter = counter_current(run_dir, vdd, t_from, t_to)
 
     for code in codes:
         report.add("code", code)
@@ -87,4 +91,11 @@ def post_macro(report, run_dir, vdd, window_ns, enabled, bits=10, supplies=None)
     report.add("implied", implied)
     for code in codes:
         report.add("code_error", abs(code - implied))
-    report.add("idd_ma", idd * 1e3)
+    report.add("idd_ma", (idd_ring + counter.amps) * 1e3)
+    report.add("idd_ring_ma", idd_ring * 1e3)
+    report.add("idd_counter_ma", counter.amps * 1e3)
+    report.note(f"idd_counter_ma is OpenSTA report_power over {t_from * 1e9:g} to {t_to * 1e9:g} ns "
+                f"divided by {vdd:g} V, with {counter.liberty.path.name}, the Liberty nearest the corner's "
+                f"supply ({counter.liberty.volts:g} V, {counter.liberty.temp:g} C), on the synthesised "
+                f"counter without wires; {counter.vcd_pins} pins, {counter.registers} of them register "
+                f"outputs, took their activity from the VCD")

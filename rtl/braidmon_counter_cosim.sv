@@ -19,4 +19,11 @@ module braidmon_counter_cosim (
         .stall   (outputs[0])
     );
 
+    // The counter draws no current in ngspice, so its switching activity is dumped into the
+    // run folder for report_power. Only the counter's own scope is dumped.
+    initial begin
+        $dumpfile("counter.vcd");
+        $dumpvars(0, counter);
+    end
+
 endmodule

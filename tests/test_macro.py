@@ -1,12 +1,24 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+import braidmon.macro
 from braidmon import ExtractionError
 from braidmon.macro import decode_codes, window_mean
+from braidmon.power import Liberty, Share
 from synth import VDD, level_wave, pulse_wave, run_post, time_axis, two_pulse_edges, write_wrdata
 
 PERIOD = 0.81e-9
 ENABLED = ["10e-9", "180e-9"]
+COUNTER_MA = 0.25
+
+
+@pytest.fixture(autouse=True)
+def counter_share(monkeypatch):
+    """The counter's share stands at 0.25 mA; tests/test_power.py covers the power step."""
+    share = Share(COUNTER_MA * 1e-3, COUNTER_MA * 1.2e-3, Liberty(Path("typ.lib"), 1.2, 25.0), 67, 48)
+    monkeypatch.setattr(braidmon.macro, "counter_current", lambda *args, **kwargs: share)
 
 
 def bit_wave(time, before, after, change):
@@ -43,7 +55,7 @@ def test_post_macro(tmp_path):
     code, figures, err = run_post(["macro", "--window-ns", "160", "--enabled", *ENABLED], tmp_path)
     assert code == 0, err
     assert [name for name, _ in figures] == ["code", "period_ns", "counter_clock_mhz", "implied",
-                                             "code_error", "idd_ma"]
+                                             "code_error", "idd_ma", "idd_ring_ma", "idd_counter_ma"]
     values = dict(figures)
     implied = 160 / (8 * 0.81)
     assert values["code"] == 24
@@ -51,7 +63,16 @@ def test_post_macro(tmp_path):
     assert values["counter_clock_mhz"] == pytest.approx(1e3 / 7.9, abs=0.05)
     assert values["implied"] == pytest.approx(implied, abs=0.01)
     assert values["code_error"] == pytest.approx(implied - 24, abs=0.01)
-    assert values["idd_ma"] == pytest.approx(2.0, abs=1e-3)
+    assert values["idd_ring_ma"] == pytest.approx(2.0, abs=1e-3)
+    assert values["idd_counter_ma"] == pytest.approx(COUNTER_MA)
+    assert values["idd_ma"] == pytest.approx(2.0 + COUNTER_MA, abs=1e-3)
+
+
+def test_missing_counter_vcd_fails(tmp_path, monkeypatch):
+    monkeypatch.undo()
+    macro_record(tmp_path / "macro.txt")
+    code, figures, err = run_post(["macro", "--window-ns", "160", "--enabled", *ENABLED], tmp_path)
+    assert code != 0 and figures == [] and "counter.vcd" in err
 
 
 def test_named_supply(tmp_path):
@@ -59,7 +80,7 @@ def test_named_supply(tmp_path):
     code, figures, err = run_post(["macro", "--window-ns", "160", "--enabled", *ENABLED,
                                    "--supply", "i(vdd)"], tmp_path)
     assert code == 0, err
-    assert dict(figures)["idd_ma"] == pytest.approx(1.5, abs=1e-3)
+    assert dict(figures)["idd_ring_ma"] == pytest.approx(1.5, abs=1e-3)
 
 
 @pytest.mark.parametrize("options, message", [
@@ -73,7 +94,7 @@ def test_macro_record_faults(tmp_path, options, message):
     code, figures, err = run_post(["macro", "--window-ns", "160", "--enabled", *ENABLED], tmp_path)
     if message is None:
         # one supply left is still a valid record
-        assert code == 0 and dict(figures)["idd_ma"] == pytest.approx(0.5, abs=1e-3)
+        assert code == 0 and dict(figures)["idd_ring_ma"] == pytest.approx(0.5, abs=1e-3)
     else:
         assert code != 0 and figures == [] and message in err
 
