@@ -1,86 +1,135 @@
-braidmon prescaler: tap buffer and prescaler behind the ring and behind pulse gates on a falling period
+braidmon prescaler: tap buffer and prescaler behind the ring, and behind a driver on a falling period
 .include $ROOT/cells/ring_core.spice
+
+.param ring_on=1 t0=1.6n width=300p period=2n step=1p count=1 edge=4.5p
 
 * supply ramps up from zero, so no operating point is solved through the latches
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Vlevel level 0 {vdd}
 
 * ring with its tap and counter clock, enabled through a kit cell
-Ven en_src 0 pwl(0 0 2n 0 2.2n {vdd})
-Ren en_src en_in 2k
-XENDRV en en_in vdd 0 sg13g2_buf_2
-Cw_route en 0 15f
-XRING en ring_s7 vdd 0 ring_core
-XRTAP ring_s7 ring_tap vdd 0 tap_buffer
-Cw_ring_tap ring_tap 0 3f
-XRDIV ring_tap ring_raw vdd 0 prescaler
-XRCK ring_clk ring_raw vdd 0 sg13g2_buf_1
-Cw_ring_ck ring_clk 0 20f
-Cw_ring_pins ring_clk 0 42f
+Venable enable_source 0 pwl(0 0 2n 0 2.2n {vdd*ring_on})
+Renable enable_source enable_drive 2k
+XENABLE_CELL ring_enable enable_drive vdd 0 sg13g2_buf_2
+Cw_enable ring_enable 0 15f
+XRING ring_enable ring_s7 vdd 0 ring_core
+XRING_TAP_BUFFER ring_s7 ring_tap_clock vdd 0 tap_buffer
+Cw_ring_tap ring_tap_clock 0 3f
+XRING_PRESCALER ring_tap_clock ring_prescaler_out vdd 0 prescaler
+XRING_COUNTER_INPUT ring_counter_clock ring_prescaler_out vdd 0 sg13g2_buf_1
+Cw_ring_counter ring_counter_clock 0 20f
+Cw_ring_pins ring_counter_clock 0 42f
 
-* pulse train with a falling period
-* The period starts at p0 and shortens by step every pulse. Each dip starts lead into its
-* period, so the source is back at the rail whenever a new period begins. edge is the time
-* constant of the logistic dip edges, which gives about 20 ps from 10 to 90 %.
-.param dly=150p t0=1.6n p0={6*dly} step={0.03*dly} count=1 dip={1.5*dly} edge=4.5p lead=30p
-.func pulse_index(t) {(p0 + step/2 - sqrt(max((p0 + step/2)**2 - 2*step*(t - t0), 0)))/step}
-.func pulse_start(n) {t0 + n*p0 - step*n*(n - 1)/2}
-.func dip_at(t, n) {1/(1 + exp((pulse_start(n) + lead - t)/edge))/(1 + exp((t - pulse_start(n) - lead - dip)/edge))}
-Bsrc src 0 V = time < {t0} ? {vdd} : (floor(pulse_index(time)) >= {count} ? {vdd} : {vdd}*(1 - dip_at(time, floor(pulse_index(time)))))
-Rsrc src src_in 1k
-XMPS b src_in vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMNS b src_in 0 0 sg13_lv_nmos w=2u l=0.13u
+* pulse source
+* Pulse n rises at pulse_start(n) and is high for width. The period starts at period and
+* shortens by step every pulse. edge is the time constant of the logistic edges, which
+* gives about 20 ps from 10 to 90 %.
+.func pulse_index(t) {(period + step/2 - sqrt(max((period + step/2)**2 - 2*step*(t - t0), 0)))/step}
+.func pulse_start(n) {t0 + n*period - step*n*(n - 1)/2}
+.func pulse_at(t, n) {1/(1 + exp((pulse_start(n) - t)/edge))/(1 + exp((t - pulse_start(n) - width)/edge))}
+Bsource source 0 V = time < {t0} ? 0 : (floor(pulse_index(time)) >= {count} ? 0 : {vdd}*pulse_at(time, floor(pulse_index(time))))
+Rsource source source_input 1k
 
-* pulse gate loaded as stage 7 is in the ring
-* A single gate makes the pulse width itself and keeps firing down to its rejection edge,
-* so the sweep reaches low phases shorter than the ring's. A chain of gates drops pulses
-* near the ring's own spacing, as the repulsion adds up along it.
-Vgo go_src 0 pwl(0 0 1.2n 0 1.4n {vdd})
-Rgo go_src go 2k
-XG7 b 0 go s7 vdd 0 pulse_gate
-Cw_s7 s7 0 3f
-XNEXT s7 0 go next vdd 0 pulse_gate
+* driver, an inverter into the output stage of a pulse gate
+* The inverter is balanced and adds only a few ps to the source's width.
+XMP_DRIVER_INPUT drive source_input vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMN_DRIVER_INPUT drive source_input 0 0 sg13_lv_nmos w=1u l=0.13u
+XMP_DRIVER_HEAD driver_head drive vdd vdd sg13_lv_pmos w=4.84u l=0.13u
+XMP_DRIVER_OUTPUT s7 drive driver_head vdd sg13_lv_pmos w=4.84u l=0.13u
+XMN_DRIVER_OUTPUT s7 drive 0 0 sg13_lv_nmos w=0.78u l=0.13u
+XMN_DRIVER_END s7 drive 0 0 sg13_lv_nmos w=0.41u l=0.13u
+XC_DRIVER s7 0 cap_cmim w=1.15u l=1.14u
 
-* tap buffer, prescaler and counter clock
-XTAP s7 tap_clk vdd 0 tap_buffer
-Cw_tap tap_clk 0 3f
-XDIV tap_clk ctr_raw vdd 0 prescaler
-XCK ctr_clk ctr_raw vdd 0 sg13g2_buf_1
-Cw_ck ctr_clk 0 20f
-Cw_clock_pins ctr_clk 0 42f
+* s7 loaded as in the ring, by the next gate and the tap buffer
+Vnext_enable next_enable_source 0 pwl(0 0 1.2n 0 1.4n {vdd})
+Rnext_enable next_enable_source next_enable 2k
+XNEXT_GATE s7 0 next_enable next_gate_out vdd 0 pulse_gate
+XTAP_BUFFER s7 tap_clock vdd 0 tap_buffer
+Cw_tap tap_clock 0 3f
+XPRESCALER tap_clock prescaler_out vdd 0 prescaler
+XCOUNTER_INPUT counter_clock prescaler_out vdd 0 sg13g2_buf_1
+Cw_counter counter_clock 0 20f
+Cw_pins counter_clock 0 42f
 
 .options method=gear reltol=1e-4 itl1=500 gminsteps=20
 
 .control
 set num_threads=1
-save v(b) v(s7) v(ring_tap) v(ring_clk) v(tap_clk) v(xdiv.div1) v(xdiv.div2) v(xdiv.div3) v(xdiv.div4) v(ctr_clk)
-let half = @vlevel[dc]/2
-
-* loaded gate delay from one pulse
-tran 2p 2.4n 0 4p uic
-meas tran gate_delay trig v(b) val=$&half rise=1 targ v(s7) val=$&half rise=1
-
-* main run
-* 74 pulses from 5 down to 2.8 gate delays, which passes the ring's own spacing (about
-* 4.3) early and ends below the gate's rejection edge. The record also holds the ring for at
-* least 3.5 output periods (about 69 gate delays each) after the first 12 ns.
-let pulses = 74
-let start = 2.5n
-let sweep_end = start + pulses*5*gate_delay - 0.03*gate_delay*pulses*(pulses - 1)/2 + 8*gate_delay
-let ring_end = 12n + 240*gate_delay
-let stop = sweep_end
-if ring_end > stop
-  let stop = ring_end
-end
-alterparam dly = $&gate_delay
-alterparam t0 = $&start
-alterparam count = $&pulses
-reset
-tran 2p $&stop 0 4p uic
-
+save v(s7) v(next_gate_out) v(tap_clock) v(ring_tap_clock) v(ring_counter_clock)
+save v(xprescaler.q1) v(xprescaler.q2) v(xprescaler.q3) v(xprescaler.q4) v(counter_clock)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata prescaler.txt v(ring_tap) v(ring_clk) v(tap_clk) v(xdiv.div1) v(xdiv.div2) v(xdiv.div3) v(xdiv.div4) v(ctr_clk)
+let half = @vlevel[dc]/2
+
+* Figures are carried from run to run in variables, because every tran starts a new plot.
+
+* gate delay and driver pulse width from one pulse, ring off
+alterparam ring_on = 0
+reset
+tran 2p 3.5n 0 4p uic
+meas tran gate_delay trig v(s7) val=$&half rise=1 targ v(next_gate_out) val=$&half rise=1
+meas tran driver_high trig v(tap_clock) val=$&half rise=1 targ v(tap_clock) val=$&half fall=1
+set delay = $&gate_delay
+set width = 300p
+set high = $&driver_high
+
+* ring, driver idle
+* The record holds at least 3.5 counter clock periods (about 69 gate delays each) after
+* the first 12 ns.
+alterparam ring_on = 1
+alterparam count = 0
+reset
+let stop = 12n + 240*$delay
+tran 2p $&stop 0 4p uic
+wrdata prescaler_ring.txt v(ring_tap_clock) v(ring_counter_clock)
+
+* tap clock period and high phase of the ring, over 8 pulses
+meas tran ring_first when v(ring_tap_clock)=$&half rise=1 td=12n
+meas tran ring_ninth when v(ring_tap_clock)=$&half rise=9 td=12n
+let ring_high = 0
+foreach pulse 1 2 3 4 5 6 7 8
+  meas tran ring_pulse_high trig v(ring_tap_clock) val=$&half rise=$pulse td=12n targ v(ring_tap_clock) val=$&half fall=$pulse td=$&ring_first
+  let ring_high = ring_high + ring_pulse_high/8
+end
+let ring_period = (ring_ninth - ring_first)/8
+set ring_high = $&ring_high
+set ring_period = $&ring_period
+
+* driver pulse width
+* The width at the source is corrected twice toward the ring's high phase, on the fourth
+* of four pulses at the ring's period, where the tap buffer and the prescaler have left
+* their idle state.
+alterparam ring_on = 0
+alterparam period = $ring_period
+alterparam count = 4
+foreach pass 1 2
+  let next_width = $width + $ring_high - $high
+  set width = $&next_width
+  alterparam width = $width
+  reset
+  let stop = 2.6n + 4*$ring_period
+  tran 2p $&stop 0 4p uic
+  meas tran driver_high trig v(tap_clock) val=$&half rise=4 targ v(tap_clock) val=$&half fall=4
+  set high = $&driver_high
+end
+let next_width = $width + $ring_high - $high
+set width = $&next_width
+
+* falling period
+* The low phase at the tap clock starts at 1.4 ring low phases and shortens by 0.012 of
+* one every pulse, down to 0.21 after 100 pulses, while the high phase stays the ring's.
+let ring_low = $ring_period - $ring_high
+let start = $ring_high + 1.4*ring_low
+let shortening = 0.012*ring_low
+let pulses = 100
+let stop = 1.6n + pulses*start - shortening*pulses*(pulses - 1)/2 + 4*$ring_period
+alterparam width = $width
+alterparam period = $&start
+alterparam step = $&shortening
+alterparam count = $&pulses
+reset
+tran 2p $&stop 0 4p uic
+wrdata prescaler_sweep.txt v(tap_clock) v(xprescaler.q1) v(xprescaler.q2) v(xprescaler.q3) v(xprescaler.q4) v(counter_clock)
 .endc
 .end

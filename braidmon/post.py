@@ -56,7 +56,7 @@ def parser():
     macro.add_argument("--supply", action="append", metavar="COLUMN",
                        help="supply current column, repeatable (default every i(vdd...))")
 
-    prescaler = bench("prescaler", "tap buffer and prescaler in the ring and on a falling period, prescaler.txt")
+    prescaler = bench("prescaler", "tap buffer and prescaler behind the ring and on a falling period, prescaler_ring.txt and prescaler_sweep.txt")
     prescaler.add_argument("--after", type=float, required=True, metavar="SECONDS",
                            help="start of the ring part judged, once the ring and divider have settled")
     prescaler.add_argument("--settle", type=int, default=RATIO, metavar="PULSES",
