@@ -14,6 +14,7 @@ include mk/corners.mk
 include mk/layout.mk
 include mk/plots.mk
 include mk/times.mk
+include mk/flow.mk
 
 .PHONY: all help build test signoff sim macro check pending clean
 
@@ -21,10 +22,11 @@ all: build
 
 help:
 	@echo "make build                      synthesise the counter, build its co-simulation module, draw the layout"
-	@echo "make test                       pytest: extractors, layout rules, counter testbench, co-simulation"
+	@echo "make test                       pytest: extractors, layout rules, logic bench, co-simulation, flow and power steps"
 	@echo "make signoff                    signoff run on every configuration in signoff/"
 	@echo "make sim BENCH=ring CORNER=tt   one bench at one corner"
 	@echo "make macro                      the whole macro at the typical corner"
+	@echo "make flow                       the counter through the kit's OpenROAD flow into build/flow"
 	@echo "make layout                     GDS of pulse_gate and ring_core in build/gds"
 	@echo "make layout-plot                doc/plots/ring_core_layout.png from the drawn ring_core"
 	@echo "make plots PLOTS_JOBS=8         datasheet plots in doc/plots from the benches at four corners (outside CI)"
