@@ -78,6 +78,35 @@ and 0.046 ps, because its stage had not begun to switch 20 ps after the input ed
 dip now bottoms halfway between stage 2's input and output edges in both rings, at 300 mV,
 which gives offsets of 1.2 to 4.7 ps.
 
+## Start-up under mismatch at ss_cold (open)
+
+`make matching` ran 30 mismatch samples of the extracted ring at ss_cold, and 10 of them
+kept only one pulse. In sample 11 the injector fires stages 0 and 4 at 3.44 and 3.45 ns.
+Pulse A leaves stage 3 at 3.917 ns, only 0.47 ns after stage 4 fired on inj, against a
+stable separation of about 0.77 ns at this corner, because stages 1 to 3 have never fired
+and run at their isolated delay. Stage 4 takes 360 ps for it. Pulse B reaches stage 0 after
+0.51 ns and takes 275 ps. Stage 4 has fired late, so its reset has started late, and when
+pulse B comes round to it at 4.765 ns, 0.49 ns after that late firing, it is rejected. The
+ring runs on with pulse A alone. The nominal ring at ss_cold passes the same first lap
+with less delay at stage 4, and a few millivolts of mismatch on the steep part of the curve
+decide it.
+
+Attempts so far:
+
+1. The extracted netlists of samples 11, 12, 13 and 17 rerun with the lag resistor at 7 um
+   instead of 13 um (about 2.1 kohm), all else unchanged: all four kept two pulses. With
+   10 um (2.9 kohm) sample 11 still lost one.
+2. A drawn gate with a 1.7 um wide lag resistor (2.0 kohm at tt, pulse_gate and ring_core
+   clean in DRC and LVS) in a scratch copy: 3 of the first 9 samples at ss_cold lost a pulse
+   (samples 3, 7 and 8). The new layout draws the mismatch onto other devices, so the
+   samples that fail differ, but the share does not fall.
+
+A shorter lag alone does not fix it. The first lap is the weak point of starting both
+pulses at once into gates that have never fired. Candidates for the next attempt are an
+injection that leaves stages 0 and 4 recovered when the first pulse comes round (for
+example firing their outputs rather than their inputs), or a start-up that first fires
+every gate once, so that the first lap runs near the stable delay.
+
 ## Impulse offsets fitted over the start-up
 
 With the extracted gates, the impulse ratio read 0.83 at ss_cold and 0.57 at ss_hot. The
