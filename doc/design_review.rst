@@ -64,25 +64,26 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
    * - R5
      - idd_ma left out the counter, which draws nothing under d_cosim.
      - serious
-     - The counter's share is to come from OpenSTA's report_power on the synthesised
-       counter with the VCD of the same run. Until then supply_current stays listed.
-     - ``macro.idd_ma`` (transistor part only so far), listed in signoff/pending.
+     - The co-simulated counter writes a VCD in the macro run's folder, and the macro
+       post adds OpenSTA's report_power on the synthesised counter with that activity.
+     - ``macro.idd_ma`` with its parts ``idd_ring_ma`` and ``idd_counter_ma``, and
+       ``tests/test_power.py`` (a missing VCD or netlist fails).
    * - R6
      - One delay table for all eight model gates makes every model instance identical, so
        the code spread reads near zero.
      - serious
      - A spread bench measures eight gates in one deck under mismatch and feeds per-gate
-       delays to the model.
-     - Not built yet, listed in signoff/pending.
+       delays to the model with the counter RTL.
+     - ``spread.code_256`` over 30 fixed seeds (locked ``code_spread``), and
+       ``model.code_256`` at every corner.
    * - R7
      - A 30-sample sigma spreads by about 13 %, so a true 1.06 % fails 1.2 % with 14 %
        probability.
      - serious
      - The design target is a true period sigma of 0.9 % or less.
      - ``ring.period_ns`` over 30 fixed seeds (locked ``period_sigma``) on the extracted
-       ring, and ``make matching``: 300 samples at tt gave 0.435 % (95 % interval 0.403 to
-       0.473 %) on the schematic netlists with the earlier 7 kohm lag, as recorded in
-       doc/corners.md.
+       ring, and ``make matching``: 300 samples of the extracted ring at tt gave 0.379 %
+       (95 % interval 0.351 to 0.412 %), recorded in doc/corners.md.
    * - R8
      - A long-channel reset chain erodes the process ratio below 1.2.
      - serious
@@ -117,8 +118,9 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
    * - R12
      - The model ignored the tap load on stage 7.
      - minor
-     - The model bench is to sweep a second table with the tap load.
-     - Not built yet, listed in signoff/pending.
+     - The model bench sweeps a second table with stage 7 loaded by the tap buffer and
+       prescaler, and the model's stage 7 reads it.
+     - ``model.period_error_pct`` at every corner (locked ``model_agreement``).
    * - R13
      - The two pulses' offsets after an impulse differ for hundreds of passages at steep
        slopes.
@@ -153,10 +155,11 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
        1.10), so extra forward delay from extraction moves it onto the flat part and the
        slope row fails.
      - serious
-     - The reset pull-up's gate follows the reset node through 7 kohm of rppd, so the fight
-       at Vcrit outlasts the opening of the input path and the curve falls more gently.
-       Thirteen attempts are recorded in doc/notes/ring.md. No gate of this family within 16
-       transistors met both start-up margins, so region_margin stays listed.
+     - The reset pull-up's gate follows the reset node through 3.8 kohm of rppd, so the
+       fight at Vcrit outlasts the opening of the input path and the curve falls more
+       gently. Fourteen attempts are recorded in doc/notes/ring.md. No gate of this family
+       within 16 transistors met both start-up margins, so region_margin and
+       first_lap_margin stay listed.
      - ``separation.slope`` and ``separation.region_margin`` at every corner, on the
        extracted gate in signoff/pulse_gate.toml and signoff/braidmon.toml.
    * - C2
@@ -172,9 +175,11 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - The prescaler bench fed 50 ps pulses every 250 ps, while the ring's tap is low for
        only about 110 ps at ff_cold, and the TSPC stages evaluate in the low phase.
      - serious
-     - The bench runs the ring with its tap buffer and prescaler, and a chain of pulse gates
-       whose input period shrinks pulse by pulse, and finds the shortest tap_clk low phase
-       that still divides by 16.
+     - The bench runs the ring with its tap buffer and prescaler, and then drives the tap
+       buffer with pulses of the ring's own high phase, through a copy of the gate's output
+       stage, on a period that shrinks pulse by pulse, and finds the shortest tap_clk low
+       phase that still divides by 16. A pulse gate as the driver, tried first, dropped
+       pulses only some 10 % below the ring's spacing, before the prescaler failed.
      - Project rows ``prescaler_ratio`` and ``prescaler_low_phase`` (ring low phase over
        the shortest dividing one, at least 1.2), ``tests/test_prescaler.py``.
    * - C4
@@ -197,7 +202,7 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - The ss and ff period rows at 1.2 V and 27 C inherit wcs and bcs passives, which add
        about 3 % to the process ratio.
      - minor
-     - Noted, the row is met either way. The ring's only resistor is now the 7 kohm lag,
+     - Noted, the row is met either way. The ring's only resistor is now the 3.8 kohm lag,
        whose passives corner moves the ratio the same way.
      - ``process_ratio`` goal.
    * - C7
