@@ -14,10 +14,12 @@ logs=$orfs/logs/$platform/$design/base
 liberty=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 # Stock flow up to its final report, which writes 6_final.odb and the extracted SPEF.
-# The GDS merge is left out because nothing here reads it.
+# The GDS merge is left out because nothing here reads it. ORFS makes some .sdc files as
+# side effects of other steps and fails under a -j inherited from an outer make, so the
+# jobserver flags are dropped.
 rm -rf "$orfs"
 mkdir -p "$orfs" "$work/timing"
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" NUM_CORES=1 \
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" NUM_CORES=1 \
         "$logs/6_report.log" > "$work/flow.log" 2>&1; then
     tail -n 20 "$work/flow.log" >&2
     echo "flow: ORFS stopped, see $work/flow.log" >&2
