@@ -86,3 +86,5 @@ The estimate leaves out the counter's wires (the netlist is not placed) and its 
 **Hold buffers inside the synchronisers.** With a hold margin of 0.1 ns the post-tree repair put delay cells (sg13g2_dlygate4sd3_1, about 0.5 ns) between the two flops of seven synchronisers, where they eat settling time. Those paths had positive hold slack without them. The hook now makes these nets dont_touch, and their worst hold slack is 0.065 ns at the fast corner (window_pipe[1]), the bench's worst.
 
 **Two clock groups after the tree.** Sourcing the SDC again in the post-tree hook left a second, identical asynchronous group in the written SDC. The group now has a name (unrelated), so the second reading replaces the first.
+
+**ORFS stopped under an outer make -j.** `make -j3 bench-times` ran the flow bench, and ORFS stopped at once with "No rule to make target 2_1_floorplan.sdc". The ORFS Makefile makes that file as a side effect of the floorplan step, so it has no rule of its own and works only when make runs the steps in order. The inherited jobserver flags made the inner make parallel. `flow/run.sh` now calls ORFS with MAKEFLAGS, MFLAGS and MAKELEVEL unset, and the bench ran through in the same `make -j2 bench-times`.
