@@ -3,9 +3,10 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
-from braidmon import ExtractionError
+from braidmon import ExtractionError, Report
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -83,3 +84,21 @@ def run(environment, deck, name, may_fail=()):
         raise ExtractionError(f"{path.name}: {bad[0]} (and {len(bad) - 1} more)" if len(bad) > 1
                               else f"{path.name}: {bad[0]}")
     return text
+
+
+def bench_main(name, run_bench, environ=None, out=None, err=None):
+    """Run a command bench in signoff's environment and print its figures and notes."""
+    out = out or sys.stdout
+    err = err or sys.stderr
+    report = Report()
+    try:
+        environment = Environment.from_environ(environ)
+        run_bench(environment, report)
+    except ExtractionError as error:
+        print(f"braidmon.{name}: {error}", file=err)
+        return 1
+    for line in report.lines():
+        print(line, file=out)
+    for reason in report.notes:
+        print(f"braidmon.{name}: note: {reason}", file=err)
+    return 0

@@ -362,20 +362,7 @@ def random_walk(environment, report, vvp, tables, model_period_ns, root=ROOT):
 
 
 def main(environ=None, out=None, err=None):
-    out = out or sys.stdout
-    err = err or sys.stderr
-    report = Report()
-    try:
-        environment = deck.Environment.from_environ(environ)
-        run_bench(environment, report)
-    except ExtractionError as error:
-        print(f"braidmon.model: {error}", file=err)
-        return 1
-    for line in report.lines():
-        print(line, file=out)
-    for reason in report.notes:
-        print(f"braidmon.model: note: {reason}", file=err)
-    return 0
+    return deck.bench_main("model", run_bench, environ, out, err)
 
 
 if __name__ == "__main__":

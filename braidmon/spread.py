@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from braidmon import ExtractionError, Report, deck
+from braidmon import ExtractionError, deck
 from braidmon.deck import ROOT
 from braidmon.model import (STAGES, compile_model, period_ps, read_record, run_model,
                             table_from_sweep, write_table)
@@ -61,20 +61,7 @@ def run_bench(environment, report, root=ROOT):
 
 
 def main(environ=None, out=None, err=None):
-    out = out or sys.stdout
-    err = err or sys.stderr
-    report = Report()
-    try:
-        environment = deck.Environment.from_environ(environ)
-        run_bench(environment, report)
-    except ExtractionError as error:
-        print(f"braidmon.spread: {error}", file=err)
-        return 1
-    for line in report.lines():
-        print(line, file=out)
-    for reason in report.notes:
-        print(f"braidmon.spread: note: {reason}", file=err)
-    return 0
+    return deck.bench_main("spread", run_bench, environ, out, err)
 
 
 if __name__ == "__main__":
