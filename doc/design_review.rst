@@ -75,7 +75,9 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - A spread bench measures eight gates in one deck under mismatch and feeds per-gate
        delays to the model with the counter RTL.
      - ``spread.code_256`` over 30 fixed seeds (locked ``code_spread``), and
-       ``model.code_256`` at every corner.
+       ``model.code_256`` at every corner. A first grid with the drivers at 4.1 isolated
+       delays spread their own pulses and left rejected points in 26 of 30 samples, and the
+       drivers now sit on the flat side of their curve (doc/notes/model.md).
    * - R7
      - A 30-sample sigma spreads by about 13 %, so a true 1.06 % fails 1.2 % with 14 %
        probability.
@@ -120,7 +122,10 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - minor
      - The model bench sweeps a second table with stage 7 loaded by the tap buffer and
        prescaler, and the model's stage 7 reads it.
-     - ``model.period_error_pct`` at every corner (locked ``model_agreement``).
+     - ``model.period_error_pct`` at every corner (locked ``model_agreement``). The
+       per-stage delays of the extracted ring show that stage 0, behind the tap-loaded s7
+       and the longest route, is 5 to 25 ps slower than the rest, which no table holds.
+       That is most of the 1.6 % error at ss_cold (doc/notes/model.md).
    * - R13
      - The two pulses' offsets after an impulse differ for hundreds of passages at steep
        slopes.

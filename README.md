@@ -52,17 +52,22 @@ The worst value over the four corners is given with its corner: tt (1.2 V, 27 C)
 The matching row rests on the 30 fixed seeds above. A 300-sample run at tt and the
 crossings are recorded in doc/corners.md. The per-corner figures are in the datasheet.
 
-| Bench | What it runs | Time at tt |
+| Bench | What it runs | CPU time at tt |
 |---|---|---|
-| separation | one gate, 27 pulse pairs, extracted | 7.2 min |
-| enable | two rings through six enable cycles, extracted | 15.3 min |
-| ring | one ring, 40 ns, each of 32 runs, extracted | 1.3 min |
-| impulse | a two-pulse and a one-pulse ring, twice, extracted gates | 6.3 min |
-| macro | whole macro with the counter, 450 ns, extracted ring | 10.5 min |
-| prescaler | ring, tap buffer and prescaler, and a gate on a falling period | 1.3 min |
+| separation | one gate, 27 pulse pairs, extracted | 3.8 min |
+| enable | two rings through six enable cycles, extracted | 8.6 min |
+| ring | one ring, 40 ns, extracted, one run of the 32 | 0.7 min |
+| impulse | a two-pulse and a one-pulse ring, twice, extracted gates | 4.3 min |
+| macro | whole macro with the counter, 450 ns, extracted ring | 7.6 min |
+| prescaler | ring, tap buffer and prescaler, and a driver on a falling period | 2.3 min |
+| model | gate sweep, tap table, ring, injection and .noise decks, and the model | 1.5 min |
+| spread | eight gates under mismatch and the model, one sample of the 30 | 0.7 min |
+| flow | the counter through ORFS and OpenSTA at two corners | 1.4 min |
+| logic | 407 cases of the counter around the model, and the reset test | 1.0 min |
 
-These are the wall times of single-thread ngspice runs inside the CI run on 8 cores,
-from the run folders' file times, not separate CPU-time measurements.
+These are the user and system times of `make -j4 bench-times` at commit 5ecdaee (the
+flow with the fix of its script that is committed next), one ngspice thread a bench, with
+the sampled benches run once.
 
 ## Layout
 

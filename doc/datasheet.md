@@ -28,46 +28,134 @@ at the same instant, so the ring starts at its stable spacing. The counter first
 ctr_clk-domain count through a request and acknowledge pair, which needs the ring to be
 running, and then opens the window. Every ctr_clk edge at which the synchronised window is
 high is counted. The closed window is synchronised back, the code is captured, done rises
-and ring_en falls. A 16-cycle conversion takes about 30 reference cycles and a 256-cycle
-one about 270. If the window is not seen high and then low in the counter domain within 8
-reference cycles of its close, the conversion ends with stall set and code 0.
+and ring_en falls. If the window is not seen high and then low in the counter domain within
+8 reference cycles of its close, the conversion ends with stall set and code 0.
 
-The code is about window / (8 T), where T is the ring period, so a 160 ns window and a
-0.9 ns ring give a code near 22. The period and code at each corner are given once, in the
-characteristics table below.
+The diagram shows a 16-cycle conversion in the macro bench at tt (start at 51 ns, one
+character a clk_ref cycle from 50 ns, read from the counter's VCD of the `make plots` run).
+ctr_clk runs while the ring is enabled, at 134 MHz here.
+
+```
+cycle     0    5    10   15   20   25   30
+start     _/‾‾‾‾‾\__________________________
+ring_en   ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__
+clear_req ___/‾‾‾\__________________________
+window    ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______
+done      ‾‾‾\___________________________/‾‾
+```
+
+ring_en rises on the third reference edge after start, once start has passed its two-flop
+synchroniser. The clear takes 8 cycles, the window 16, and the return of the closed window
+4 more, so a 16-cycle conversion takes 31 reference cycles and a 256-cycle one 271. The
+code is about window / (8 T), where T is the ring period, because the tap carries two pulses
+a period and the prescaler divides by 16.
 
 ## Characteristics
 
-The figures come from `signoff run signoff/braidmon.toml` inside `bash .ci/run` on a
-clean clone of commit 2b41e10, with the ring core and the pulse gate extracted from their
-layout and the counter co-simulated in the macro bench. The supply current is that of the
-transistors only, and the counter's share is still to be added.
+The ring core and the pulse gate are simulated as extracted from their layout, the tap
+buffer, prescaler and enable cell as schematics, and the counter is co-simulated in Icarus.
+The rows from the separation, impulse and macro benches come from `make plots` at commit
+5ecdaee, the model rows from `signoff sim signoff/braidmon.toml model` at each corner at
+commit 5ecdaee. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
+-40 C) and ff_cold (1.32 V, -40 C).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Unit |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
+|---|---|---|---|---|---|---|
+| Ring period | 0.931 | 1.506 | 1.563 | 0.602 | ns | macro, extracted ring |
+| Counter clock | 134 | 83 | 80 | 207 | MHz | macro, extracted ring |
+| Code, 16-cycle window | 22 | 13 | 12 | 33 | counts | macro, extracted ring |
+| Code error against the period | 0.53 | 0.28 | 0.79 | 0.20 | counts | macro, extracted ring |
+| Supply current with the ring enabled | 2.47 | 1.44 | 1.42 | 4.18 | mA | macro, extracted ring and report_power |
+| Isolated gate delay D∞ | 93.8 | 169.9 | 176.4 | 62.2 | ps | separation, extracted gate |
+| Stable delay D* | 115.0 | 197.2 | 203.9 | 74.9 | ps | separation, extracted gate |
+| Output pulse width | 232 | 379 | 378 | 154 | ps | separation, extracted gate |
+| Slope at the stable point | -0.57 | -0.48 | -0.51 | -0.56 | | separation, extracted gate |
+| Rejection edge S_r | 356 | 418 | 433 | 227 | ps | separation, extracted gate |
+| First-lap margin (D0 + 3 D∞) / S_r | 1.08 | 1.62 | 1.61 | 1.12 | | separation, extracted gate |
+| Region margin S_2 / S* | 1.10 | 1.08 | 1.08 | 1.10 | | separation, extracted gate |
+| Impulse ratio, two-pulse over one-pulse ring | 0.23 | 0.36 | 0.57 | 0.25 | | impulse, extracted gates |
+| Spacing decay three laps after the impulse | 0.084 | 0.067 | 0.069 | 0.088 | | impulse, extracted gates |
+| Model period against the ring | 0.27 | 0.96 | 1.61 | 0.10 | % | model, tables of the extracted gate |
+| Code, 256-cycle window | 345 | 214 | 209 | 531 | counts | model |
+| Random-walk ratio, an estimate | 0.61 | 0.54 | 0.45 | 0.60 | | model with .noise jitter |
+
+The specification states the supply current at tt only, where it is 2.47 mA against at
+most 3 mA. At ff_cold the macro draws 4.18 mA.
+
+## Code against process
+
+The code follows the ring period, and the period follows the speed of the core
+transistors, because every device in the gate is at minimum length and the only resistor
+is a short lag on the reset pull-up. With a 256-cycle window the code is about 320 / T,
+with T in ns.
+
+| Case | Ring period | Code, 256 cycles | Source |
+|---|---|---|---|
+| ff devices, 1.2 V, 27 C | 0.734 ns | 436 | ring bench, extracted ring |
+| ss devices, 1.2 V, 27 C | 1.177 ns | 272 | ring bench, extracted ring |
+| tt, 30 mismatch samples | | 347.2, sigma 1.53 (0.44 %) | spread bench at commit 5ecdaee |
+
+The process alone (ss against ff at 1.2 V and 27 C) moves the period by a factor of 1.60
+and the code by some 160 counts. Mismatch between instances on one die spreads the code by
+1.5 counts (one sigma), so a process step of a few percent shows well above the spread. The
+256-cycle codes of the ring periods above are worked out from 320 / T, and the sampled code
+comes from the model fed with the per-gate tables of each sample. The model code at tt
+(345) sits two counts under the mean of the samples, whose tables come from the spread
+bench's own drivers and four-point grid rather than from the model bench's sweep. Over 300
+mismatch samples of the extracted ring at tt (`make matching`) the period spreads by
+0.379 % (95 % interval 0.351 to 0.412 %).
+
+## Supply current
+
+The supply current is the mean over the enabled ring in the macro bench. The ring core,
+tap buffer and prescaler part is the transistor current. The counter draws nothing under
+co-simulation, so its share is OpenSTA's report_power of the synthesised counter with the switching
+activity of the macro run's VCD. The Liberty is the kit's nearest in supply, then in
+temperature (typ at 1.2 V for tt, slow at 1.08 V and 125 C for both ss corners, fast at
+1.32 V and -40 C for ff_cold).
+
+| Part | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Ring period, macro bench | 0.931 | 1.506 | 1.563 | 0.602 | ns |
-| Counter clock | 134 | 83 | 80 | 207 | MHz |
-| Code, 16-cycle window | 22 | 13 | 12 | 33 | counts |
-| Code error against the period | 0.53 | 0.28 | 0.79 | 0.20 | counts |
-| Supply current with the ring enabled | 2.28 | 1.28 | 1.26 | 3.92 | mA |
-| Isolated gate delay D∞ | 93.8 | 169.9 | 176.4 | 62.2 | ps |
-| Stable delay D*, separation bench | 115.0 | 197.2 | 203.9 | 74.9 | ps |
-| Slope at the stable point | -0.57 | -0.48 | -0.51 | -0.56 | |
-| Rejection edge S_r | 356 | 418 | 433 | 227 | ps |
-| First-lap margin (D0 + 3 D∞) / S_r | 1.08 | 1.62 | 1.61 | 1.12 | |
-| Region margin S_2 / S* | 1.10 | 1.08 | 1.08 | 1.10 | |
-| Impulse ratio, two-pulse over one-pulse ring | 0.23 | 0.57 | 0.83 | 0.25 | |
-| Spacing decay three laps after the impulse | 0.084 | 0.067 | 0.069 | 0.088 | |
+| Ring core, tap buffer and prescaler | 2.28 | 1.28 | 1.26 | 3.92 | mA |
+| Counter, report_power | 0.20 | 0.16 | 0.15 | 0.27 | mA |
+| Total, macro.idd_ma | 2.47 | 1.44 | 1.42 | 4.18 | mA |
 
-At 1.2 V and 27 C the ring runs at 1.177 ns on ss devices and 0.734 ns on ff devices, a
-process ratio of 1.60. Over 30 mismatch samples at tt the period spreads by 0.29 % (sigma
-over mean). The macro bench at ff_cold draws 3.92 mA, above the 3 mA that the
-specification states at the typical corner only.
+Most of the current is the ring's own switching, eight gates each firing twice a period
+into their output load and the next input. It scales with frequency and the square of the
+supply, so ff_cold at 1.32 V draws 1.7 times the tt current. The ring draws current only
+while ring_en is high, for 31 or 271 reference cycles a conversion.
 
-The plot below is still that of the first cut's gate on the schematic netlist, before the
-lag resistor, and is to be made anew from the drawn gate.
+## Area
+
+| Block | Size | Area | Source |
+|---|---|---|---|
+| pulse_gate | 15.30 x 11.25 um | 172 um2 | drawn |
+| ring_core (eight gates, injector, enable buffer) | 65.00 x 29.84 um | 1940 um2 | drawn |
+| counter | 241 cells | 5028 um2 of cells in a 22418 um2 block | flow bench at commit 5ecdaee, 40 % utilisation |
+| tap buffer and prescaler | 42 transistors | | not drawn |
+
+The counter's block is set by the flow's 35 % target utilisation, which leaves room for
+the hold buffers, and can shrink when the macro is floorplanned.
+
+## Plots
+
+The plots are made by `make plots` (doc/plots/make_plots.py) from the separation, impulse
+and macro benches at the four corners, and the layout plot by `make layout-plot`.
 
 ![Delay against separation](plots/separation.png)
+
+The circles mark the stable point D = S/4 at each corner. It sits where the curve starts to
+flatten, which is why region_margin stays under its 1.25.
+
+![Period and code over the corners](plots/corners.png)
+
+![Impulse response](plots/impulse.png)
+
+A 300 mV dip on stage 2's supply moves the one-pulse ring's phase for good. In the
+two-pulse ring the pulse that was hit falls behind the other, the repulsion closes the gap
+within a few laps, and both settle at a common offset well below the one-pulse ring's.
+
+![ring_core layout](plots/ring_core_layout.png)
 
 ## The pulse gate
 

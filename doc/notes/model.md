@@ -45,3 +45,30 @@ under test then met its third pulse behind a close pair and either read it some 
 or rejected it. In 26 of 30 samples at tt the table reader stopped on a rejected point above
 a passing one. The grid is now 4.5, 4.8, 5.1 and 5.6 times the isolated delay, which brackets
 the stable separation (4.6 to 4.9 times) on the flat side of the driver's curve.
+
+## Planted fault on the model row
+
+The fault injection_device_narrow draws the injection device MNINJ 0.7 um wide instead of
+1.27 um. The model's table takes the first pulse of each pair on inj, so with a narrow
+MNINJ the first pulse fires the gate some 38 ps late at tt (isolated delay 132.8 ps
+against 94.4 ps), and every delay in the table is paired with the wrong separation. The
+ring's pulses all arrive on in after the first lap, so its period hardly moves. In scratch
+runs of the model bench on a patched copy (`signoff sim signoff/braidmon.toml model`) the
+period error was 5.03 % at tt and 4.30 % at ff_cold, and 1.17 % and 0.67 % at ss_hot and
+ss_cold, with two pulses in the ring at every corner.
+
+Faults that keep more memory of earlier pulses in the gate moved the error far less. A
+weaker reset pull-down MNR (2.0 and 1.5 um) gave 0.20 % and 0.04 % at tt, because the
+reset is self-timed. x recovers only once r has fallen far enough, so r keeps almost no
+memory of the pulse before last, and a weak MNR shifts the whole table instead. At 1.0 um
+the ring died on its first lap. A weaker pulse-width NMOS MNE gave 0.6 to 0.8 %.
+
+## Noise deck sensitive to the operating point (open)
+
+model_noise.sp biases the gate's input at its switching threshold and solves one operating
+point. During the fault search some small device changes (MNO2 at 0.15 um, MNIN at 0.26 um
+length, MNINJ at 0.75 um) made the gate settle in a state that is not armed, or stopped the
+inverter chain's transient from converging. The extractor stops when the reset node is not
+high at the bias, so the whole model bench then failed although its period figures were
+fine. The product gate passes at every corner. A bias found by a sweep of the input instead
+of a single operating point would make the estimate robust to such changes.

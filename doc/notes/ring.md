@@ -100,12 +100,46 @@ Attempts so far:
    clean in DRC and LVS) in a scratch copy: 3 of the first 9 samples at ss_cold lost a pulse
    (samples 3, 7 and 8). The new layout draws the mismatch onto other devices, so the
    samples that fail differ, but the share does not fall.
+3. A start-up that fires every gate once before the pair goes in. A scratch injector fires
+   all eight gates together (stages 1 to 3 and 5 to 7 on a new net, prefire, and stages 0
+   and 4 on the first of two pulses on inj), and every output pulse then meets a gate in
+   reset and dies. Twenty inverters later the second pulse on inj fires stages 0 and 4. It
+   comes 0.59, 0.95, 0.96 and 0.39 ns after the prefire at tt, ss_hot, ss_cold and ff_cold,
+   1.22 to 1.27 times the settled separation. The runs kept the extracted ring core, cut
+   the drawn injector off its route and placed the new one as a schematic at the end of the
+   deck, so that each seed draws the same mismatch on the ring as in `make matching`. With
+   the new injector unconnected, sample 11 repeated its edges within 1 ps, and the
+   unchanged decks lost a pulse in the same ten samples as before. With the prefire, 28 of
+   the 30 samples at ss_cold kept two pulses. Samples 11, 12, 13, 21, 23, 25, 27 and 28 now
+   start, and every sample that kept two pulses settled within 4.4 ns, with spacings of
+   0.49998 to 0.50002 after 20 ns. In sample 11 the first pulse still reached stage 4
+   0.47 ns after its output, but stage 4 took 303 ps for it instead of 360 ps. Samples 17
+   and 30 still lost a pulse, three laps in, at stage 0, which rejected a pulse arriving
+   0.78 ns after the one before, the settled separation. In both, stage 0 had taken 277 to
+   308 ps per pulse against 150 to 210 ps at the other stages. With sixteen inverters
+   (0.79 ns at ss_cold) sample 11 still lost a pulse. Samples 1 to 10 at tt, ss_hot and
+   ff_cold, in 14 ns runs, all kept two pulses. Without mismatch the ring bench kept two
+   pulses at all four corners, and the enable bench gave two pulses after all six enables,
+   spacings of 0.49996 to 0.50008, a settling time of at most 4.44 ns (ss_cold) and a lead
+   of at least 4.21 edge times from the buffered enable to the prefire (ff_cold). These
+   were ngspice runs of the decks of
+   `signoff sim signoff/braidmon.toml ring --corner ss_cold --samples 13` and of the enable
+   bench, with the seed or the corner lines changed (scratch folders mc_pre20, base_short,
+   ring_cell, enable_cell and mc_corners under /tmp/bm/startup).
 
 A shorter lag alone does not fix it. The first lap is the weak point of starting both
-pulses at once into gates that have never fired. Candidates for the next attempt are an
-injection that leaves stages 0 and 4 recovered when the first pulse comes round (for
-example firing their outputs rather than their inputs), or a start-up that first fires
-every gate once, so that the first lap runs near the stable delay.
+pulses at once into gates that have never fired, and the prefire of attempt 3 removes most
+of it. It is not in the product yet. The new injector exists as a scratch schematic only,
+its layout and the prefire route to six gates are still to be drawn, and the separation,
+impulse and model injection benches still use the injector with its old ports. Samples 17
+and 30 show a second limit, a stage 0 that rejects a pulse at the settled separation under
+mismatch at ss_cold, which a change of start-up alone did not reach. Stage 0 is also the
+slowest stage of the nominal ring, because its input s7 carries the tap buffer and the
+longest route of the core (doc/notes/model.md), so a lighter load on s7 is the next thing
+to try there. Firing the outputs of
+stages 0 and 4 was not tried, because it leaves the first gap at about four isolated delays
+as now. Staggering the two injections lengthens one pulse's first gap by what it takes from
+the other.
 
 ## Impulse offsets fitted over the start-up
 
