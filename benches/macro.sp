@@ -7,17 +7,17 @@ Vdd vdd 0 pwl(0 0 1n {vdd})
 Vlevel level 0 {vdd}
 
 * bench clock and controls, 20 ps edges
-Vclk clk_ref 0 pulse(0 {vdd} 0 20p 20p 4.98n 10n)
-Vrst rst_n 0 pwl(0 0 25n 0 25.02n {vdd})
+Vclock clk_ref 0 pulse(0 {vdd} 0 20p 20p 4.98n 10n)
+Vreset rst_n 0 pwl(0 0 25n 0 25.02n {vdd})
 Vstart start 0 pwl(0 0 51n 0 51.02n {vdd} 111n {vdd} 111.02n 0)
 Vwsel wsel 0 0
 
 * analog macro, en and ctr_clk through kit cells with their routes
-XEN en en_q vdd 0 sg13g2_buf_1
+XENABLE_CELL en en_q vdd 0 sg13g2_buf_1
 Cw_en en 0 20f
 XDUT en ctr_raw vdd 0 braidmon
-XCK ctr_clk ctr_raw vdd 0 sg13g2_buf_1
-Cw_ck ctr_clk 0 20f
+XCLOCK_CELL ctr_clk ctr_raw vdd 0 sg13g2_buf_1
+Cw_counter_clock ctr_clk 0 20f
 * The counter clocks 15 flops on ctr_clk (clear_pipe, window_pipe, count, count_over), at
 * 2.80 fF each on the CLK pin of sg13g2_dfrbp_1 in the typical 1.2 V Liberty.
 Cw_clock_pins ctr_clk 0 42f

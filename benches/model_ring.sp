@@ -7,16 +7,16 @@ Vring vdd_ring 0 pwl(0 0 1n {vdd})
 Vlevel level 0 {vdd}
 
 * enable from a kit cell with its route
-Ven en_src 0 pwl(0 0 2n 0 2.2n {vdd})
-Rsrc en_src en_in 2k
-XENDRV en en_in vdd 0 sg13g2_buf_2
+Venable enable_source 0 pwl(0 0 2n 0 2.2n {vdd})
+Renable enable_source enable_drive 2k
+XENABLE_CELL en enable_drive vdd 0 sg13g2_buf_2
 Cw_route en 0 15f
 
 * ring with tap buffer, prescaler and counter input
 XDUT en s7 vdd_ring 0 ring_core
-XTAP s7 tap vdd 0 tap_buffer
-XDIV tap ctr vdd 0 prescaler
-XCTR ctr_in ctr vdd 0 sg13g2_buf_1
+XTAP_BUFFER s7 tap_clock vdd 0 tap_buffer
+XPRESCALER tap_clock counter_clock vdd 0 prescaler
+XCOUNTER_INPUT counter_input counter_clock vdd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4 itl1=500 gminsteps=20
 .tran 2p 40n 0 4p uic

@@ -110,10 +110,12 @@ listed in `signoff/pending`, which `make check` prints at the end.
 | cells/ | hand-written SPICE, one block a file |
 | layout/ | the klayout.db script that draws pulse_gate and ring_core, and its plot |
 | rtl/ | counter RTL, its d_cosim wrapper and synthesis script |
-| benches/ | ngspice decks run by signoff |
+| model/ | the real-number ring model in SystemVerilog, read by the model, spread and logic benches |
+| flow/ | the counter's ORFS configuration, constraints and the script of the flow bench |
+| benches/ | ngspice decks run by signoff, and the SystemVerilog testbench of the logic bench |
 | braidmon/ | Python extractors that turn the decks' records into figures |
 | tests/ | pytest tests of the extractors and rule checks, the counter testbench, the co-simulation, and the planted faults in tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, run by `make crossings` outside CI |
-| mk/ | make fragments for the logic, the layout, the rule checks and the corner runs |
-| doc/ | design notes, the design review table and failure notes |
+| mk/ | make fragments for the logic, the flow, the layout, the rule checks, the corner runs, the plots and the bench times |
+| doc/ | the datasheet, design notes, failure notes with the attempt records, the design review table and the plots with their generator |
