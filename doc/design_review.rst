@@ -6,7 +6,8 @@ reading and calculation, without circuit simulation. The table keeps every findi
 that held, with the fix taken and the bench, test or run that covers it. R1 to R13 are from
 the first reading, S1 and S2 from the second, and C1 to C7 from a reading of the first cut's
 netlists, benches and records with the benches rerun. Figures quoted here come from
-``signoff run signoff/braidmon.toml`` unless another run is named.
+``signoff run signoff/braidmon.toml`` in the CI run of commit 1f912c3 unless another run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +76,7 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - A spread bench measures eight gates in one deck under mismatch and feeds per-gate
        delays to the model with the counter RTL.
      - ``spread.code_256`` over 30 fixed seeds (locked ``code_spread``), and
-       ``model.code_256`` at every corner. A first grid with the drivers at 4.1 isolated
+       ``model.code_256`` at every corner (0.44 % at tt). A first grid with the drivers at 4.1 isolated
        delays spread their own pulses and left rejected points in 26 of 30 samples, and the
        drivers now sit on the flat side of their curve (doc/notes/model.md).
    * - R7
@@ -92,7 +93,7 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - Every device in the gate is at the minimum length of 0.13 um. The only resistor is
        the 3.8 kohm lag on the reset pull-up's gate, some 10 ps of the reset timing, so
        the paths scale with the core transistors.
-     - ``process_ratio`` goal from ``ring.period_ns`` at ss and ff, 1.2 V and 27 C (1.53).
+     - ``process_ratio`` goal from ``ring.period_ns`` at ss and ff, 1.2 V and 27 C (1.60).
        The separation bench at ss and ff, 1.2 V and 27 C (``signoff sim
        signoff/braidmon.toml separation --corner ss_hot,ff_cold --at vdd=1.2 --at temp=27``)
        gives 1.47 for the forward delay D∞ and 1.57 for the recovery edge S_r.
@@ -125,7 +126,9 @@ netlists, benches and records with the benches rerun. Figures quoted here come f
      - ``model.period_error_pct`` at every corner (locked ``model_agreement``). The
        per-stage delays of the extracted ring show that stage 0, behind the tap-loaded s7
        and the longest route, is 5 to 25 ps slower than the rest, which no table holds.
-       That is most of the 1.6 % error at ss_cold (doc/notes/model.md).
+       That is most of the 1.6 % error at ss_cold (doc/notes/model.md). The planted fault
+       ``injection_device_narrow`` (MNINJ drawn 0.7 um wide) moves the table and not the
+       ring, and the row fails at tt and ff_cold.
    * - R13
      - The two pulses' offsets after an impulse differ for hundreds of passages at steep
        slopes.

@@ -21,36 +21,52 @@ over 16 or 256 periods of a 100 MHz reference. The count is an untrimmed process
 ## Results
 
 Every figure below comes from `signoff run signoff/braidmon.toml` inside `bash .ci/run`
-on a clean clone of commit 2b41e10, whose circuits, benches and configurations this
-commit carries unchanged. The
-ring core and the pulse gate are simulated as extracted from their layout, the tap buffer,
-prescaler and bench circuits as schematics, and the counter is co-simulated in Icarus.
-The worst value over the four corners is given with its corner: tt (1.2 V, 27 C), ss_hot
-(1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+on a clean clone of commit 1f912c3. The commits after it rename bench instances and add
+documents, and the model and macro benches at tt gave the same figures to the last digit
+after the renames. The ring core and the pulse gate are simulated as extracted from their
+layout, the tap buffer, prescaler and bench circuits as schematics, and the counter is
+co-simulated in Icarus. The worst value over the four corners is given with its corner:
+tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V,
+-40 C). The figures at each corner are in the datasheet.
 
 | Row | Limit | Result | At | Status |
 |---|---|---|---|---|
 | code_error_typical | at most 1 count | 0.53 (code 22, 0.931 ns period) | tt | met |
 | code_error | at most 1 count | 0.79 | ss_cold | met |
 | counter_clock | at most 250 MHz | 207 | ff_cold | met |
-| supply_current | at most 3 mA | 2.28, transistors only | tt | met, counter share listed |
+| supply_current | at most 3 mA | 2.47 (ring 2.28, counter 0.20) | tt | met |
 | spacing after every enable | 0.42 to 0.58 | 0.49995 to 0.50009 | all | met |
+| spacing_tight (stretch) | 0.45 to 0.55 | 0.49995 to 0.50009 | all | met |
 | startup_pulses | exactly 2 | 2 after every enable | all | met |
 | startup_settle | at most 20 ns | 3.53 | ss_cold | met |
 | slope at the stable point | -1.0 to -0.15 | -0.48 to -0.57 | ss_hot, tt | met |
 | period_sigma, 30 seeds | at most 1.2 % | 0.29 % | tt | met |
+| matching_spacing, 30 seeds | 0.40 to 0.60 | 0.49998 to 0.50002 | tt | met |
 | process_ratio at 1.2 V, 27 C | at least 1.2 | 1.60 (1.177 / 0.734 ns) | ss, ff | met |
-| impulse_ratio | at most 0.7 | 0.83 (0.23 to 0.57 elsewhere) | ss_cold | unmet, listed |
+| impulse_ratio | at most 0.7 | 0.57 | ss_cold | met |
+| model_agreement | at most 3 % | 1.61 % | ss_cold | met |
+| code_spread, 30 seeds | at most 1.2 % | 0.44 % (code 347, sigma 1.5) | tt | met |
+| random_walk_ratio (stretch, an estimate) | at most 0.6 | 0.61 (0.45 to 0.60 elsewhere) | tt | missed, gates nothing |
+| logic_failures | 0 | 0 of 407 cases | RTL | met |
+| reset_unknowns | 0 | 0 | RTL | met |
+| route_violations | 0 | 0 | flow | met |
+| setup slack, slow and fast Liberty | at least 0 | 1.928 and 3.026 ns | flow | met |
+| hold slack, slow and fast Liberty | at least 0 | 0.223 and 0.065 ns | flow | met |
 | spacing_decay (project row) | at most 0.1 | 0.088 | ff_cold | met |
-| first_lap_margin (project row) | at least 1.2 | 1.08 | tt | unmet, listed |
-| region_margin (project row) | at least 1.25 | 1.08 | ss_hot | unmet, listed |
+| first_lap_margin (project row) | at least 1.2 | 1.08 | tt | unmet, out of reach, listed |
+| region_margin (project row) | at least 1.25 | 1.08 | ss_hot | unmet, out of reach, listed |
 | injector_lead (project row) | at least 3 edge times | 4.22 | ff_cold | met |
 | prescaler_ratio (project row) | exactly 16 | 16 | all | met |
-| prescaler_low_phase (project row) | at least 1.2 | 1.01 | ss_hot | unmet, listed |
-| model, spread, logic and flow rows | | not built | | listed |
+| prescaler_low_phase (project row) | at least 1.2 | 2.56 | ff_cold | met |
 
-The matching row rests on the 30 fixed seeds above. A 300-sample run at tt and the
-crossings are recorded in doc/corners.md. The per-corner figures are in the datasheet.
+The two start-up margins are unmet at the corners shown and carry the records of three
+attempts each (doc/notes/attempts), which is why they may stand. The ring still starts
+with two pulses after every enable at every corner. The four planted faults are caught:
+the prescaler output on stage 3 by prescaler_ratio (8), a counting window one cycle long by
+logic_failures (233), a narrow injection device by model_agreement (5.03 % at tt), and a
+via left out of the lag resistor by LVS of pulse_gate. The matching row rests on the 30
+fixed seeds above. A 300-sample run at tt, 30 samples at ss_cold and the crossings are
+recorded in doc/corners.md, and their open items are in signoff/pending.
 
 | Bench | What it runs | CPU time at tt |
 |---|---|---|
@@ -97,6 +113,11 @@ code:
 Build everything and pass the tests and the sign-off (this is what CI runs):
 
     make check
+
+On 8 cores the CI run of commit 1f912c3 took 44 minutes of wall time. Most of it went to
+the rows of signoff/braidmon.toml (25 minutes), its planted faults (5 minutes) and the
+spacing row of signoff/ring_core.toml (10 minutes), which runs the enable bench on the
+extracted core at the four corners once more.
 
 The sign-off is `signoff`, a tool this project needs on the PATH. It judges every row
 of the specification at every corner and prints a verdict as its last line. Only

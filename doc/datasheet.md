@@ -13,7 +13,7 @@ over 16 or 256 cycles of the 100 MHz reference.
 |---|---|---|
 | clk_ref | in | 100 MHz reference clock |
 | rst_n | in | asynchronous reset, low active |
-| start | in | a rising edge starts a conversion; hold start and wsel for three clk_ref cycles |
+| start | in | a rising edge starts a conversion, with start and wsel held for three clk_ref cycles |
 | wsel | in | window of 16 (0) or 256 (1) reference cycles |
 | code[9:0] | out | ctr_clk edges counted in the window, held until the next conversion |
 | done | out | falls within three clk_ref cycles of start, rises when code is valid or on stall |
@@ -56,7 +56,8 @@ The ring core and the pulse gate are simulated as extracted from their layout, t
 buffer, prescaler and enable cell as schematics, and the counter is co-simulated in Icarus.
 The rows from the separation, impulse and macro benches come from `make plots` at commit
 5ecdaee, the model rows from `signoff sim signoff/braidmon.toml model` at each corner at
-commit 5ecdaee. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
+commit 5ecdaee. The CI run of commit 1f912c3 (`bash .ci/run` on a clean clone) gave the
+same figures for every row that it judges. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
 -40 C) and ff_cold (1.32 V, -40 C).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
@@ -91,8 +92,8 @@ with T in ns.
 
 | Case | Ring period | Code, 256 cycles | Source |
 |---|---|---|---|
-| ff devices, 1.2 V, 27 C | 0.734 ns | 436 | ring bench, extracted ring |
-| ss devices, 1.2 V, 27 C | 1.177 ns | 272 | ring bench, extracted ring |
+| ff devices, 1.2 V, 27 C | 0.734 ns | 436 | ring bench, extracted ring, CI run of 1f912c3 |
+| ss devices, 1.2 V, 27 C | 1.177 ns | 272 | ring bench, extracted ring, CI run of 1f912c3 |
 | tt, 30 mismatch samples | | 347.2, sigma 1.53 (0.44 %) | spread bench at commit 5ecdaee |
 
 The process alone (ss against ff at 1.2 V and 27 C) moves the period by a factor of 1.60
