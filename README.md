@@ -60,7 +60,7 @@ tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1
 | prescaler_low_phase (project row) | at least 1.2 | 2.56 | ff_cold | met |
 
 The two start-up margins are unmet at the corners shown and carry the records of three
-attempts each (doc/notes/attempts), which is why they may stand. The ring still starts
+attempts each (doc/notes/attempts), which is why they may stand. The ring without mismatch starts
 with two pulses after every enable at every corner. The four planted faults are caught:
 the prescaler output on stage 3 by prescaler_ratio (8), a counting window one cycle long by
 logic_failures (233), a narrow injection device by model_agreement (5.03 % at tt), and a
