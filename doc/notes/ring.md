@@ -124,8 +124,8 @@ Attempts so far:
    of at least 4.21 edge times from the buffered enable to the prefire (ff_cold). These
    were ngspice runs of the decks of
    `signoff sim signoff/braidmon.toml ring --corner ss_cold --samples 13` and of the enable
-   bench, with the seed or the corner lines changed (scratch folders mc_pre20, base_short,
-   ring_cell, enable_cell and mc_corners under /tmp/bm/startup).
+   bench, with the seed or the corner lines changed, in scratch folders outside the project
+   that were not kept.
 
 A shorter lag alone does not fix it. The first lap is the weak point of starting both
 pulses at once into gates that have never fired, and the prefire of attempt 3 removes most
