@@ -29,7 +29,10 @@ named.
        ``ring.pulses`` (2 after every enable and in every sample). The rule did not predict
        start-up: the extracted ring lost a pulse at ss_cold with a margin of 1.58, through
        delays that grow from pass to pass at the injected stages (doc/notes/ring.md). The
-       lag resistor was shortened from 7 to 3.8 kohm for it.
+       lag resistor was shortened from 7 to 3.8 kohm for it. Under mismatch at ss_cold 10
+       of 30 samples still keep one pulse (``make matching``, doc/corners.md), listed as
+       startup_mismatch with four attempts, among them a drawn prefire that fires every
+       gate once before the pair and kept two pulses in only 11 of 30 samples.
    * - R2
      - The stable point D = S/4 sits past the end of the repulsive region, so the slope
        row fails and the point moves across the kink between corners.

@@ -126,20 +126,45 @@ Attempts so far:
    `signoff sim signoff/braidmon.toml ring --corner ss_cold --samples 13` and of the enable
    bench, with the seed or the corner lines changed, in scratch folders outside the project
    that were not kept.
+4. The prefire of attempt 3 drawn into the product. The injector gained a second delay
+   chain of twenty inverters and three width inverters on a second logic row, a NOR for
+   prefire and an OAI22 for the two pulses on inj, and ring_core routed prefire to the six
+   other gates on Metal5 and Metal4 (2268 um2). Both cells passed the kit's DRC and LVS and
+   the own rule checks. The gap from the prefire to the pair came out at 1.18 ns at
+   ss_cold in the extracted core, about 1.5 settled separations and longer than the 0.96 ns
+   of the scratch schematic. `signoff sim signoff/braidmon.toml ring --corner ss_cold --samples 30` then
+   kept two pulses in only 11 of 30 samples (18 kept one, sample 23 none). The drawn
+   injector changes the order of the devices in the netlist, so every seed draws a new
+   mismatch and the samples cannot be matched one to one with `make matching`. In the
+   failing samples stages 0 and 4 took 290 to 370 ps on the first lap against 160 to
+   200 ps at the other stages. Stages 1 to 3 had last fired 1.2 ns or more before the pair
+   reached them, so they ran near their isolated delay, the first gap at stage 4 came to
+   0.68 ns against a settled separation of about 0.78 ns, and the injected stage met the pulse
+   while its r was still recovering, fired late and recovered late again on the next lap.
+   Six of the failing samples were rerun with the extracted netlist edited: with the pair
+   eight inverters after the prefire both pulses were lost (the pair met the injected
+   stages in reset), with ten none kept two (one lost both), with twelve 2 of 6 kept two,
+   and with sixteen or twenty none. The same netlist with the prefire cut off and the pair
+   alone lost a pulse in all six. Taking the prefire off stages 0 and 4 does not work
+   either, as the prefired stages 3 and 7 then fire the rested stages 4 and 0 at once. The schematic ring at ss_hot, whose
+   inj carries no wire load, lost both pulses after the prefire, because its 0.25 ns pair
+   pulse ended before the injected gate, still recovering from the prefire, had switched.
+   The drawn prefire was therefore not kept, and the product keeps the injector of one
+   pulse. These runs used scratch copies outside the project that were not kept.
 
-A shorter lag alone does not fix it. The first lap is the weak point of starting both
-pulses at once into gates that have never fired, and the prefire of attempt 3 removes most
-of it. It is not in the product yet. The new injector exists as a scratch schematic only,
-its layout and the prefire route to six gates are still to be drawn, and the separation,
-impulse and model injection benches still use the injector with its old ports. Samples 17
-and 30 show a second limit, a stage 0 that rejects a pulse at the settled separation under
-mismatch at ss_cold, which a change of start-up alone did not reach. Stage 0 is also the
-slowest stage of the nominal ring, because its input s7 carries the tap buffer and the
-longest route of the core (doc/notes/model.md), so a lighter load on s7 is the next thing
-to try there. Firing the outputs of
-stages 0 and 4 was not tried, because it leaves the first gap at about four isolated delays
-as now. Staggering the two injections lengthens one pulse's first gap by what it takes from
-the other.
+A shorter lag alone does not fix it, and neither does a prefire. The first lap is the weak
+point of starting both pulses at once. Whatever the injector does, the gates between the
+two injected stages fire the first time at a longer separation than the settled one and
+therefore faster, so the first gap at the next injected stage is short, and under mismatch
+at ss_cold a stage on the steep part of the curve turns that into a growing delay. A gate
+with a longer repulsive region, where the stable point sits away from the knee
+(region_margin), is what this needs, and fourteen attempts on the gate itself are recorded
+above. Samples 17 and 30 of attempt 3 show a second limit, a stage 0 that rejects a pulse
+at the settled separation, which a change of start-up alone did not reach. Stage 0 is also
+the slowest stage of the nominal ring, because its input s7 carries the tap buffer and the
+longest route of the core (doc/notes/model.md), so a lighter load on s7 is still to be
+tried there. Staggering the two injections lengthens one pulse's first gap by what it
+takes from the other.
 
 ## Impulse offsets fitted over the start-up
 
