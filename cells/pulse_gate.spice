@@ -11,14 +11,14 @@ XMNG g r f vss sg13_lv_nmos w=4.72u l=0.13u ; wide, nearly out of the way once r
 XMNF f en vss vss sg13_lv_nmos w=7.6u l=0.13u ; foot and threshold control, off when en is low
 
 * keeper loop
-XMPK xb x vdd vdd sg13_lv_pmos w=1.44u l=0.13u
-XMNK xb x vss vss sg13_lv_nmos w=1.56u l=0.13u ; fast xb rise starts the reset early
+XMPK xb x vdd vdd sg13_lv_pmos w=1.44u l=0.13u ; about MNK's width, so xb rises only once x is well below mid-supply
+XMNK xb x vss vss sg13_lv_nmos w=1.56u l=0.13u ; fast xb fall as x recovers, so r starts its recovery at once
 XMPH x xb vdd vdd sg13_lv_pmos w=0.32u l=0.13u ; weak hold, a small share of the pull-down
 
 * reset chain, state control
 XMNR r xb vss vss sg13_lv_nmos w=3.37u l=0.13u ; pulls r down within a gate delay of firing
 XMPR r xb vdd vdd sg13_lv_pmos w=1.11u l=0.13u ; r recovery ramp into cr opens the input path
-XCR r vss cap_cmim w=3.8u l=3.8u
+XCR r vss cap_cmim w=3.8u l=3.8u ; with MPR sets how long r takes to recover, and so the rejection edge
 
 * reset pull-up, lagging r
 * The pull-up gate follows r through about 3.8 kohm into its own gate capacitance, so the

@@ -23,7 +23,8 @@ over 16 or 256 periods of a 100 MHz reference. The count is an untrimmed process
 Every figure below comes from `signoff run signoff/braidmon.toml` inside `bash .ci/run`
 on a clean clone of commit 1f912c3. The commits after it rename bench instances and add
 documents, and the model and macro benches at tt gave the same figures to the last digit
-after the renames. The ring core and the pulse gate are simulated as extracted from their
+after the renames. The CI run of commit 806c984, which adds device comments and notes,
+gave the same figures row for row. The ring core and the pulse gate are simulated as extracted from their
 layout, the tap buffer, prescaler and bench circuits as schematics, and the counter is
 co-simulated in Icarus. The worst value over the four corners is given with its corner:
 tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V,
@@ -114,7 +115,7 @@ Build everything and pass the tests and the sign-off (this is what CI runs):
 
     make check
 
-On 8 cores the CI run of commit 1f912c3 took 44 minutes of wall time. Most of it went to
+On 8 cores the CI runs of commits 1f912c3 and 806c984 took 44 and 50 minutes of wall time. Most of it went to
 the rows of signoff/braidmon.toml (25 minutes), its planted faults (5 minutes) and the
 spacing row of signoff/ring_core.toml (10 minutes), which runs the enable bench on the
 extracted core at the four corners once more.

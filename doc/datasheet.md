@@ -56,8 +56,8 @@ The ring core and the pulse gate are simulated as extracted from their layout, t
 buffer, prescaler and enable cell as schematics, and the counter is co-simulated in Icarus.
 The rows from the separation, impulse and macro benches come from `make plots` at commit
 5ecdaee, the model rows from `signoff sim signoff/braidmon.toml model` at each corner at
-commit 5ecdaee. The CI run of commit 1f912c3 (`bash .ci/run` on a clean clone) gave the
-same figures for every row that it judges. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
+commit 5ecdaee. The CI runs of commits 1f912c3 and 806c984 (`bash .ci/run` on a clean
+clone) gave the same figures for every row that they judge. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
 -40 C) and ff_cold (1.32 V, -40 C).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
