@@ -11,6 +11,7 @@ REQUIRED_CONFIGS := signoff/braidmon.toml signoff/pulse_gate.toml signoff/ring_c
 include mk/logic.mk
 include mk/rules.mk
 include mk/corners.mk
+include mk/capture.mk
 include mk/layout.mk
 include mk/plots.mk
 include mk/times.mk
@@ -35,6 +36,7 @@ help:
 	@echo "make -j6 bench-times            CPU time of each bench at tt (outside CI)"
 	@echo "make crossings CORNERS_JOBS=8   shortest benches at the crossings of the ranges (outside CI)"
 	@echo "make matching CORNERS_JOBS=8    ring spread over 300 samples at tt and 30 at ss_cold (outside CI)"
+	@echo "make capture CAPTURE_JOBS=2     capture range of the ring at the four corners (outside CI)"
 
 build: synth cosim layout
 

@@ -5,6 +5,7 @@ import os
 import sys
 
 from braidmon import ExtractionError, Report
+from braidmon.capture import JUDGE_LAPS, post_capture
 from braidmon.impulse import post_impulse
 from braidmon.macro import post_macro
 from braidmon.prescaler import RATIO, post_prescaler
@@ -61,6 +62,12 @@ def parser():
                            help="start of the ring part judged, once the ring and divider have settled")
     prescaler.add_argument("--settle", type=int, default=RATIO, metavar="PULSES",
                            help=f"pulses of the falling period left out at its start (default {RATIO})")
+
+    capture = bench("capture", "one pulse shifted at s7 in the settled ring, capture_runs.csv and capture_N.txt")
+    capture.add_argument("--resolution", type=float, default=0.02, metavar="FRACTION",
+                         help="widest bracket of the range allowed, in periods (default 0.02)")
+    capture.add_argument("--laps", type=int, default=JUDGE_LAPS, metavar="N",
+                         help=f"periods at the end of each record that are judged (default {JUDGE_LAPS})")
     return top
 
 
@@ -104,6 +111,8 @@ def run(args, environ):
                    bits=args.bits, supplies=args.supply)
     elif args.bench == "prescaler":
         post_prescaler(report, run_dir, vdd, args.after, settle=args.settle)
+    elif args.bench == "capture":
+        post_capture(report, run_dir, vdd, resolution=args.resolution, laps=args.laps)
     return report
 
 
