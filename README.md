@@ -139,5 +139,6 @@ listed in `signoff/pending`, which `make check` prints at the end.
 | tests/ | pytest tests of the extractors and rule checks, the counter testbench, the co-simulation, and the planted faults in tests/faults/ |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, run by `make crossings` outside CI |
-| mk/ | make fragments for the logic, the flow, the layout, the rule checks, the corner runs, the plots and the bench times |
+| capture/ | the configuration of the capture-range runs, run by `make capture` outside CI |
+| mk/ | make fragments for the logic, the flow, the layout, the rule checks, the corner runs, the capture runs, the plots and the bench times |
 | doc/ | the datasheet, design notes, failure notes with the attempt records, the design review table and the plots with their generator |

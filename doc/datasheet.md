@@ -83,6 +83,61 @@ clone) gave the same figures for every row that they judge. The corners are tt (
 The specification states the supply current at tt only, where it is 2.47 mA against at
 most 3 mA. At ff_cold the macro draws 4.18 mA.
 
+## Capture range
+
+The repulsion restores the spacing only while the pulses stay far enough apart. If one
+pulse is moved so close to the other that a gate meets the later of the two while it is
+still in reset, that gate rejects it. The ring then runs on with one pulse until ring_en
+falls, and the tap sees about two thirds of its normal edge rate. The capture range is the largest shift of one pulse of the settled ring from
+which the ring returns to two pulses half a ring apart.
+
+We shift one pulse as it leaves stage 7 and measure the shift at s7, at the mid-supply
+crossing, against the time at which the same pulse would have crossed in the settled ring.
+A late shift moves the pulse toward the pulse behind it, and an early shift moves it toward
+the pulse ahead. With two pulses in the ring these are the same pulse, so a shift d either
+way leaves gaps of T/2 - d and T/2 + d, where T is the ring period. The two directions only
+differ in which pulse meets the short gap, and both are measured. The capture range is the
+smaller of the two.
+
+The capture bench (benches/capture.sp) runs the extracted ring core with the enable, tap
+buffer, prescaler and counter input of the ring bench, and a 3 fF route estimate on s7.
+Once the ring has settled, s7 is driven for one period by its own waveform of one period
+earlier, through ideal delay lines. In that copy one pulse (A) is taken from a line that is
+longer by the shift, so A leaves stage 7 shifted with its settled shape and the other
+pulse (B) passes unchanged. The ring then runs for twelve more periods, and a run counts as
+captured when the last three hold two pulses with every spacing within 0.42 to 0.58. In each
+direction a bisection between no shift and a shift that loses a pulse brackets the edge in
+five runs, to about 1 % of T. The post step measures every shift from its record, checks
+that B left stage 7 within 0.001 T of its settled time, and fails unless the runs bracket a
+single edge to 2 % of T.
+
+The route estimate is switched in between 6.4 and 6.9 ns, after start-up, while s7 is low. With the
+3 fF on s7 from the start, the ring at ss_cold starts with one pulse, whereas the ring bench
+without it starts with two (`signoff sim` of benches/ring.sp at ss_cold, with and without
+the capacitor).
+
+The table gives the capture range and, for each direction, the largest shift that was
+captured and the smallest that lost a pulse, as fractions of T. The true edge lies between
+the two, so the range given is the captured end. The figures come from
+`signoff sim capture/capture.toml capture --corner tt,ss_hot,ss_cold,ff_cold -j 2`, which
+is what `make capture` runs, at commit 71883e2.
+
+| Corner | Ring period T | Capture range | Fraction of T | Late shift, captured / lost | Early shift, captured / lost |
+|---|---|---|---|---|---|
+| tt | 0.934 ns | 70 ps | 0.075 | 0.075 / 0.084 | 0.092 / 0.100 |
+| ss_hot | 1.512 ns | 106 ps | 0.070 | 0.070 / 0.079 | 0.080 / 0.088 |
+| ss_cold | 1.574 ns | 46 ps | 0.029 | 0.029 / 0.039 | 0.031 / 0.040 |
+| ff_cold | 0.605 ns | 55 ps | 0.091 | 0.091 / 0.098 | 0.098 / 0.105 |
+
+The early side holds at least as much as the late side at every corner (0.017 T more at
+tt), so the range is set by late shifts. At ss_cold the ring returns only from shifts below
+0.04 T, less than half the fraction of the other corners, and that is also the corner at
+which start-up loses a pulse under mismatch and with the route connected from the start.
+The route matters here. A copy of the capture bench that leaves the route open, run the
+same way at ss_cold, gave 80 ps (0.051 T). The periods are those of the
+capture bench, whose route on s7 makes them 0.3 to 0.7 % longer than the macro bench's in
+the table above.
+
 ## Code against process
 
 The code follows the ring period, and the period follows the speed of the core
