@@ -1,7 +1,7 @@
 braidmon capture: return of the settled ring after one pulse leaves stage 7 shifted in time
 .include $ROOT/cells/ring_core.spice
 
-.param t_route=1 t_period=1n t_shifted=1n t_in=1 t_out=2 t_on=1 t_off=2
+.param t_period=1n t_shifted=1n t_in=1 t_out=2 t_on=1 t_off=2
 
 * supply ramps up from zero, so no operating point is solved through the latches
 Vdd vdd 0 pwl(0 0 1n {vdd})
@@ -13,19 +13,12 @@ Renable enable_source enable_drive 2k
 XENABLE_CELL en enable_drive vdd 0 sg13g2_buf_2
 Cw_route en 0 15f
 
-* ring with tap buffer, prescaler and counter input
+* ring with its tap route, tap buffer, prescaler and counter input
 XDUT en s7 vdd 0 ring_core
+Cw_tap_route s7 0 3f
 XTAP_BUFFER s7 tap_clock vdd 0 tap_buffer
 XPRESCALER tap_clock counter_clock vdd 0 prescaler
 XCOUNTER_INPUT counter_input counter_clock vdd 0 sg13g2_buf_1
-
-* tap route, switched in once the ring runs
-* With the 3 fF on s7 from the start, the ring at ss_cold starts with one pulse, and it
-* starts with two without it. The route is therefore connected while s7 is low, after
-* start-up and well before the measurement, so that every corner has a settled pair.
-Sroute s7 tap_route route_gate 0 ideal_switch
-Cw_tap_route tap_route 0 3f
-Vroute route_gate 0 pwl(0 0 {t_route} 0 {t_route+2p} 1)
 
 * replay of s7 with pulse A shifted
 * A switched capacitor on s7 was tried first. At tt, 20 fF moved the pulse by 26 ps and
@@ -48,7 +41,7 @@ Sreplay replay s7 switch_gate 0 ideal_switch
 Vswitch switch_gate 0 pwl(0 0 {t_on} 0 {t_on+2p} 1 {t_off} 1 {t_off+2p} 0)
 
 .options method=gear reltol=1e-4 itl1=500 gminsteps=20
-.tran 2p 8n 0 4p uic
+.tran 2p 22n 0 4p uic
 
 .control
 set num_threads=1
@@ -60,22 +53,16 @@ set wr_vecnames
 * which nine digits print as equal times.
 option numdgt=16
 
-* start-up without the route, which then closes halfway through a low time of s7
+* settled ring, replay switch open
 run
 let vh = @vlevel[dc]/2
 set half = $&vh
 let vq = @vlevel[dc]/10
 set quiet = $&vq
-meas tran route_after when v(s7)=$quiet fall=1 from=6n
-meas tran route_before when v(s7)=$quiet rise=1 from=$&route_after
-let route_at = (route_after + route_before)/2
-alterparam t_route = $&route_at
-reset
-tran 2p 18n 0 4p uic
 
-* settled ring with the route, replay switch open: pulse A at s7, then B, then A again
-* as the pulse to be shifted
-meas tran a_rise when v(s7)=$half rise=1 from=12n
+* pulse A at s7, then B, then A again as the pulse to be shifted
+* The feet ramp ends by about 13 ns at ss_cold, so the ring is read from 16 ns.
+meas tran a_rise when v(s7)=$half rise=1 from=16n
 meas tran a_fall when v(s7)=$half fall=1 from=$&a_rise
 meas tran b_rise when v(s7)=$half rise=1 from=$&a_fall
 meas tran b_fall when v(s7)=$half fall=1 from=$&b_rise
