@@ -1,6 +1,7 @@
 braidmon impulse: phase offset from a supply impulse into one stage, two-pulse ring against one-pulse ring
 * Both rings are bench circuits built from the product pulse gate and injector, so that
-* stage 2 of each can take its supply through its own source impedance. The gates abut
+* stage 2 of each can take its supply through its own source impedance. The tapped stage
+* of each is pulse_gate_tap, as stage 7 of the ring core. The gates abut
 * in the drawn ring, so only the tap carries a route estimate.
 
 .param t_two=1 t_one=1 dip=0.3
@@ -27,7 +28,7 @@ XTWO3 two_s2 0 two_en two_s3 vdd 0 pulse_gate
 XTWO4 two_s3 two_inj two_en two_s4 vdd 0 pulse_gate
 XTWO5 two_s4 0 two_en two_s5 vdd 0 pulse_gate
 XTWO6 two_s5 0 two_en two_s6 vdd 0 pulse_gate
-XTWO7 two_s6 0 two_en two_s7 vdd 0 pulse_gate
+XTWO7 two_s6 0 two_en two_s7 vdd 0 pulse_gate_tap
 XTWO_TAP two_s7 two_tap vdd 0 tap_buffer
 Cw_two_s7 two_s7 0 3f
 
@@ -39,7 +40,7 @@ Cw_one_inj one_inj 0 5f
 XONE0 one_s3 one_inj one_en one_s0 vdd 0 pulse_gate
 XONE1 one_s0 0 one_en one_s1 vdd 0 pulse_gate
 XONE2 one_s1 0 one_en one_s2 one_vdd 0 pulse_gate
-XONE3 one_s2 0 one_en one_s3 vdd 0 pulse_gate
+XONE3 one_s2 0 one_en one_s3 vdd 0 pulse_gate_tap
 XONE_TAP one_s3 one_tap vdd 0 tap_buffer
 Cw_one_s3 one_s3 0 3f
 

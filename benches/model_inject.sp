@@ -1,15 +1,12 @@
 braidmon model injection: delay of an injected gate and lead of the injector after enable
+.include $ROOT/benches/gate_drive.inc
 
 * supply ramps up from zero, so no operating point is solved through the latches
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Vlevel level 0 {vdd}
 
 * enable through the kit cell and the ring's own buffer
-Venable enable_source 0 pwl(0 0 1.2n 0 1.4n {vdd})
-Renable enable_source enable_drive 2k
-XENABLE_CELL enable_cell enable_drive vdd 0 sg13g2_buf_2
-XENABLE_BUFFER enable_cell en_buf vdd 0 enable_buffer
-Cw_enable en_buf 0 20f
+XENABLE enable_cell en_buf vdd 0 enable_chain
 
 * injected gate with the ring's injector, loaded by the next gate
 XINJECTOR en_buf inj vdd 0 injector
@@ -31,7 +28,7 @@ XIDLE5 0 0 en_buf idle_out5 vdd 0 pulse_gate
 set num_threads=1
 save v(enable_cell) v(inj) v(injected_out)
 let half = @vlevel[dc]/2
-tran 2p 3n 0 10p uic
+tran 2p 16n 0 10p uic
 meas tran d0 trig v(inj) val=$&half td=1n rise=1 targ v(injected_out) val=$&half td=1n rise=1
 meas tran lead trig v(enable_cell) val=$&half td=1n rise=1 targ v(inj) val=$&half td=1n rise=1
 let d0_ps = d0*1e12

@@ -6,11 +6,10 @@ braidmon model noise: input-referred noise of a pulse gate and a kit inverter at
 Vdd vdd 0 {vdd}
 Vlevel level 0 {vdd}
 
-* enable through the kit cell and the ring's own buffer
-Venable enable_source 0 {vdd}
-Renable enable_source enable_drive 2k
-XENABLE_CELL enable_cell enable_drive vdd 0 sg13g2_buf_2
-XENABLE_BUFFER enable_cell en_buf vdd 0 enable_buffer
+* feet at the supply
+* The ring's enable buffer holds en_buf through a long, weak PMOS, and with it ngspice
+* found no operating point for the transient below, so en_buf comes from a source here.
+Ven_buf en_buf 0 {vdd}
 
 * pulse gate loaded by the next gate
 * The bias source's own resistor is left out of the noise.
@@ -45,9 +44,9 @@ let half = top/2
 
 * gate bias: where the gain from in to x reaches -1 on the way up from rest
 dc vgate 0 $&top 2m
-let gain = deriv(v(xgate.x))
+let gain = deriv(v(xgate.xgate_x))
 meas dc gate_threshold find v(gate_source) when gain=-1 fall=1
-meas dc x_threshold find v(xgate.x) when gain=-1 fall=1
+meas dc x_threshold find v(xgate.xgate_x) when gain=-1 fall=1
 set gate_threshold = $&gate_threshold
 set x_threshold = $&x_threshold
 
@@ -75,8 +74,8 @@ set inverter_energy_fj = $&inverter_energy_fj
 alter vgate dc = $gate_threshold
 alter vinverter dc = $inverter_threshold
 op
-let x_bias = v(xgate.x)
-let r_bias = v(xgate.r)
+let x_bias = v(xgate.xgate_x)
+let r_bias = v(xgate.xgate_r)
 set x_bias = $&x_bias
 set r_bias = $&r_bias
 set wr_singlescale
@@ -85,7 +84,7 @@ option numdgt=7
 
 * input-referred spectra in V^2/Hz, from the spectrum plot that each noise run leaves
 * just before its integrated one
-noise v(xgate.x) vgate dec 50 10meg 100g
+noise v(xgate.xgate_x) vgate dec 50 10meg 100g
 setplot previous
 let gate_density = inoise_spectrum*inoise_spectrum
 wrdata gate_noise.txt gate_density

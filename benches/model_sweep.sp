@@ -1,46 +1,29 @@
 braidmon model sweep: delay against separation of a ring gate and of stage 7 with its tap
-.param separation=2n width=200p
+.include $ROOT/benches/gate_drive.inc
+
+.param separation=2n
 
 * supply ramps up from zero, so no operating point is solved through the latches
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Vlevel level 0 {vdd}
 
 * enable through the kit cell and the ring's own buffer
-Venable enable_source 0 pwl(0 0 1.2n 0 1.4n {vdd})
-Renable enable_source enable_drive 2k
-XENABLE_CELL enable_cell enable_drive vdd 0 sg13g2_buf_2
-XENABLE_BUFFER enable_cell en_buf vdd 0 enable_buffer
-Cw_enable en_buf 0 20f
-
-* pulse pair sources, each into two driver gates
-* A 120 ps source pulse fired the drivers only weakly at ss_cold, which widened their
-* pulses and read 10 % more isolated delay, so the source pulse is 200 ps wide.
-Vsource_a source_a 0 pwl(0 0 2.5n 0 2.52n {vdd} {2.52n+width} {vdd} {2.54n+width} 0)
-Vsource_b source_b 0 pwl(0 0 {2.5n+separation} 0 {2.52n+separation} {vdd} {2.52n+separation+width} {vdd} {2.54n+separation+width} 0)
-Rsource_a source_a drive_a 1k
-Rsource_b source_b drive_b 1k
-XMP_INVERT_A inverted_a drive_a vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN_INVERT_A inverted_a drive_a 0 0 sg13_lv_nmos w=1u l=0.13u
-XMP_TRIGGER_A trigger_a inverted_a vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMN_TRIGGER_A trigger_a inverted_a 0 0 sg13_lv_nmos w=2u l=0.13u
-XMP_INVERT_B inverted_b drive_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN_INVERT_B inverted_b drive_b 0 0 sg13_lv_nmos w=1u l=0.13u
-XMP_TRIGGER_B trigger_b inverted_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMN_TRIGGER_B trigger_b inverted_b 0 0 sg13_lv_nmos w=2u l=0.13u
+XENABLE enable_cell en_buf vdd 0 enable_chain
 
 * ring gate, driven and loaded by pulse gates
 * Pulse A reaches the gate under test on inj and pulse B on in, as in the separation bench.
-XDRIVER_A trigger_a 0 en_buf pulse_a vdd 0 pulse_gate
-XDRIVER_B trigger_b 0 en_buf pulse_b vdd 0 pulse_gate
+XDRIVE_A pulse_a en_buf vdd 0 pulse_driver start=16n
+XDRIVE_B pulse_b en_buf vdd 0 pulse_driver start={16n+separation}
 XGATE pulse_b pulse_a en_buf out vdd 0 pulse_gate
 XNEXT out 0 en_buf next vdd 0 pulse_gate
 
-* stage 7, loaded by the next gate and the tap as in the ring
-* s7 carries no route estimate, as in the ring bench and the macro.
-XDRIVER_A7 trigger_a 0 en_buf pulse_a7 vdd 0 pulse_gate
-XDRIVER_B7 trigger_b 0 en_buf pulse_b7 vdd 0 pulse_gate
-XGATE7 pulse_b7 pulse_a7 en_buf s7 vdd 0 pulse_gate
+* stage 7, the gate without its output capacitor, loaded by the next gate, the tap route
+* and the tap buffer as in the ring
+XDRIVE_A7 pulse_a7 en_buf vdd 0 pulse_driver start=16n
+XDRIVE_B7 pulse_b7 en_buf vdd 0 pulse_driver start={16n+separation}
+XGATE7 pulse_b7 pulse_a7 en_buf s7 vdd 0 pulse_gate_tap
 XNEXT7 s7 0 en_buf next7 vdd 0 pulse_gate
+Cw_tap_route s7 0 3f
 XTAP_BUFFER s7 tap_clock vdd 0 tap_buffer
 XPRESCALER tap_clock counter_clock vdd 0 prescaler
 XCOUNTER_INPUT counter_input counter_clock vdd 0 sg13g2_buf_1
@@ -55,11 +38,11 @@ let half = @vlevel[dc]/2
 * isolated delay and input edge, pulse B out of the record
 alterparam separation = 5n
 reset
-tran 2p 3.6n 0 10p uic
-meas tran d_iso trig v(pulse_a) val=$&half td=2n rise=1 targ v(out) val=$&half td=2n rise=1
-meas tran d_iso7 trig v(pulse_a7) val=$&half td=2n rise=1 targ v(s7) val=$&half td=2n rise=1
+tran 2p 17.1n 0 10p uic
+meas tran d_iso trig v(pulse_a) val=$&half td=15.5n rise=1 targ v(out) val=$&half td=15.5n rise=1
+meas tran d_iso7 trig v(pulse_a7) val=$&half td=15.5n rise=1 targ v(s7) val=$&half td=15.5n rise=1
 let input_slope = deriv(v(pulse_a))
-meas tran slope find input_slope when v(pulse_a)=$&half td=2n rise=1
+meas tran slope find input_slope when v(pulse_a)=$&half td=15.5n rise=1
 let d_iso_ps = d_iso*1e12
 let d_iso7_ps = d_iso7*1e12
 let slope_v_per_ps = slope*1e-12
@@ -71,7 +54,7 @@ set d_iso_s = $&d_iso
 echo "s_ps,d_ps,s7_ps,d7_ps" > sweep.csv
 foreach ratio 3.6 3.8 4.0 4.2 4.4 4.55 4.7 4.85 5.0 5.2 5.4 5.7 6.2 7.0 10.0
   let separation_s = $ratio*$d_iso_s
-  let stop_s = 2.5n + separation_s + 5*$d_iso_s
+  let stop_s = 16n + separation_s + 5*$d_iso_s
   alterparam separation = $&separation_s
   reset
   tran 2p $&stop_s 0 10p uic
@@ -81,12 +64,12 @@ foreach ratio 3.6 3.8 4.0 4.2 4.4 4.55 4.7 4.85 5.0 5.2 5.4 5.7 6.2 7.0 10.0
   let pair7 = 0
   let second7 = 0
   let passed7 = 0
-  meas tran pair trig v(pulse_a) val=$&half td=2n rise=1 targ v(pulse_b) val=$&half td=2n rise=1
-  meas tran second trig v(pulse_b) val=$&half td=2n rise=1 targ v(out) val=$&half td=2n rise=2
-  meas tran passed trig v(pulse_b) val=$&half td=2n rise=1 targ v(next) val=$&half td=2n rise=2
-  meas tran pair7 trig v(pulse_a7) val=$&half td=2n rise=1 targ v(pulse_b7) val=$&half td=2n rise=1
-  meas tran second7 trig v(pulse_b7) val=$&half td=2n rise=1 targ v(s7) val=$&half td=2n rise=2
-  meas tran passed7 trig v(pulse_b7) val=$&half td=2n rise=1 targ v(next7) val=$&half td=2n rise=2
+  meas tran pair trig v(pulse_a) val=$&half td=15.5n rise=1 targ v(pulse_b) val=$&half td=15.5n rise=1
+  meas tran second trig v(pulse_b) val=$&half td=15.5n rise=1 targ v(out) val=$&half td=15.5n rise=2
+  meas tran passed trig v(pulse_b) val=$&half td=15.5n rise=1 targ v(next) val=$&half td=15.5n rise=2
+  meas tran pair7 trig v(pulse_a7) val=$&half td=15.5n rise=1 targ v(pulse_b7) val=$&half td=15.5n rise=1
+  meas tran second7 trig v(pulse_b7) val=$&half td=15.5n rise=1 targ v(s7) val=$&half td=15.5n rise=2
+  meas tran passed7 trig v(pulse_b7) val=$&half td=15.5n rise=1 targ v(next7) val=$&half td=15.5n rise=2
   let s_ps = pair*1e12
   let d_ps = second*1e12
   let s7_ps = pair7*1e12

@@ -13,6 +13,7 @@ Renable enable_source enable_drive 2k
 XENABLE_CELL ring_enable enable_drive vdd 0 sg13g2_buf_2
 Cw_enable ring_enable 0 15f
 XRING ring_enable ring_s7 vdd 0 ring_core
+Cw_ring_tap_route ring_s7 0 3f
 XRING_TAP_BUFFER ring_s7 ring_tap_clock vdd 0 tap_buffer
 Cw_ring_tap ring_tap_clock 0 3f
 XRING_PRESCALER ring_tap_clock ring_prescaler_out vdd 0 prescaler
@@ -30,7 +31,7 @@ Cw_ring_pins ring_counter_clock 0 42f
 Bsource source 0 V = time < {t0} ? 0 : (floor(pulse_index(time)) >= {count} ? 0 : {vdd}*pulse_at(time, floor(pulse_index(time))))
 Rsource source source_input 1k
 
-* driver, an inverter into the output stage of a pulse gate
+* driver, an inverter into the output stage of stage 7's gate, which has no output capacitor
 * The inverter is balanced and adds only a few ps to the source's width.
 XMP_DRIVER_INPUT drive source_input vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMN_DRIVER_INPUT drive source_input 0 0 sg13_lv_nmos w=1u l=0.13u
@@ -38,12 +39,12 @@ XMP_DRIVER_HEAD driver_head drive vdd vdd sg13_lv_pmos w=4.84u l=0.13u
 XMP_DRIVER_OUTPUT s7 drive driver_head vdd sg13_lv_pmos w=4.84u l=0.13u
 XMN_DRIVER_OUTPUT s7 drive 0 0 sg13_lv_nmos w=0.78u l=0.13u
 XMN_DRIVER_END s7 drive 0 0 sg13_lv_nmos w=0.41u l=0.13u
-XC_DRIVER s7 0 cap_cmim w=1.15u l=1.14u
 
-* s7 loaded as in the ring, by the next gate and the tap buffer
+* s7 loaded as in the ring, by the next gate, the tap route and the tap buffer
 Vnext_enable next_enable_source 0 pwl(0 0 1.2n 0 1.4n {vdd})
 Rnext_enable next_enable_source next_enable 2k
 XNEXT_GATE s7 0 next_enable next_gate_out vdd 0 pulse_gate
+Cw_tap_route s7 0 3f
 XTAP_BUFFER s7 tap_clock vdd 0 tap_buffer
 Cw_tap tap_clock 0 3f
 XPRESCALER tap_clock prescaler_out vdd 0 prescaler

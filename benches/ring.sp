@@ -11,8 +11,9 @@ Renable enable_source enable_drive 2k
 XENABLE_CELL en enable_drive vdd 0 sg13g2_buf_2
 Cw_route en 0 15f
 
-* ring with tap buffer, prescaler and counter input
+* ring with its tap route, tap buffer, prescaler and counter input
 XDUT en s7 vdd 0 ring_core
+Cw_tap_route s7 0 3f
 XTAP_BUFFER s7 tap_clock vdd 0 tap_buffer
 XPRESCALER tap_clock counter_clock vdd 0 prescaler
 XCOUNTER_INPUT counter_input counter_clock vdd 0 sg13g2_buf_1

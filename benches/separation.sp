@@ -1,5 +1,6 @@
 braidmon separation: delay of one pulse gate against the separation of a pulse pair
 .include $ROOT/cells/ring_core.spice
+.include $ROOT/benches/gate_drive.inc
 
 .param sep=2n
 
@@ -8,30 +9,14 @@ Vdd vdd 0 pwl(0 0 1n {vdd})
 Vlevel level 0 {vdd}
 
 * enable through the kit cell and the ring's own buffer
-Venable enable_source 0 pwl(0 0 1.2n 0 1.4n {vdd})
-Renable enable_source enable_drive 2k
-XENABLE_CELL enable_cell enable_drive vdd 0 sg13g2_buf_2
-XENABLE_BUFFER enable_cell en_buf vdd 0 enable_buffer
-Cw_enable en_buf 0 20f
+XENABLE enable_cell en_buf vdd 0 enable_chain
 
 * pulse pair, each pulse from a pulse gate of its own
 * Pulse A reaches the gate under test on inj and pulse B on in. Both devices are the same
 * size on the same node, so the pair acts as two pulses on one input, and each driver fires
 * once from rest, so the pulse shape is a gate's own whatever the separation.
-Vsource_a source_a 0 pwl(0 0 2.5n 0 2.52n {vdd} 2.62n {vdd} 2.64n 0)
-Vsource_b source_b 0 pwl(0 0 {2.5n+sep} 0 {2.52n+sep} {vdd} {2.62n+sep} {vdd} {2.64n+sep} 0)
-Rsource_a source_a drive_a 1k
-Rsource_b source_b drive_b 1k
-XMP_INVERT_A inverted_a drive_a vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN_INVERT_A inverted_a drive_a 0 0 sg13_lv_nmos w=1u l=0.13u
-XMP_TRIGGER_A trigger_a inverted_a vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN_TRIGGER_A trigger_a inverted_a 0 0 sg13_lv_nmos w=1u l=0.13u
-XMP_INVERT_B inverted_b drive_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN_INVERT_B inverted_b drive_b 0 0 sg13_lv_nmos w=1u l=0.13u
-XMP_TRIGGER_B trigger_b inverted_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMN_TRIGGER_B trigger_b inverted_b 0 0 sg13_lv_nmos w=1u l=0.13u
-XDRIVER_A trigger_a 0 en_buf pulse_a vdd 0 pulse_gate
-XDRIVER_B trigger_b 0 en_buf pulse_b vdd 0 pulse_gate
+XDRIVE_A pulse_a en_buf vdd 0 pulse_driver start=16n
+XDRIVE_B pulse_b en_buf vdd 0 pulse_driver start={16n+sep}
 
 * gate under test, loaded by the next gate
 * The gates abut in the drawn ring, so no route estimate stands between them here.
@@ -49,7 +34,7 @@ XIDLE1 0 0 en_buf idle1 vdd 0 pulse_gate
 XIDLE2 0 0 en_buf idle2 vdd 0 pulse_gate
 
 .options method=gear reltol=1e-4 itl1=500 gminsteps=20
-.tran 2p 5.5n uic
+.tran 2p 19n uic
 
 .control
 set num_threads=1
@@ -61,8 +46,8 @@ set half = $&vh
 alterparam sep = 5n
 reset
 run
-meas tran d_iso trig v(pulse_a) val=$half td=2n rise=1 targ v(out) val=$half td=2n rise=1
-meas tran w_out trig v(out) val=$half td=2n rise=1 targ v(out) val=$half td=2n fall=1
+meas tran d_iso trig v(pulse_a) val=$half td=15.5n rise=1 targ v(out) val=$half td=15.5n rise=1
+meas tran w_out trig v(out) val=$half td=15.5n rise=1 targ v(out) val=$half td=15.5n fall=1
 meas tran d0 trig v(inj) val=$half td=1n rise=1 targ v(injected_out) val=$half td=1n rise=1
 let w_out_ps = w_out*1e12
 echo "pulse_width_ps = $&w_out_ps"
@@ -81,9 +66,9 @@ foreach k 1.6 1.9 2.2 2.5 2.7 2.9 3.1 3.3 3.5 3.65 3.8 3.95 4.1 4.25 4.4 4.55 4.
   let s_pair = 0
   let d_second = 0
   let d_pass = 0
-  meas tran s_pair trig v(pulse_a) val=$half td=2n rise=1 targ v(pulse_b) val=$half td=2n rise=1
-  meas tran d_second trig v(pulse_b) val=$half td=2n rise=1 targ v(out) val=$half td=2n rise=2
-  meas tran d_pass trig v(pulse_b) val=$half td=2n rise=1 targ v(next) val=$half td=2n rise=2
+  meas tran s_pair trig v(pulse_a) val=$half td=15.5n rise=1 targ v(pulse_b) val=$half td=15.5n rise=1
+  meas tran d_second trig v(pulse_b) val=$half td=15.5n rise=1 targ v(out) val=$half td=15.5n rise=2
+  meas tran d_pass trig v(pulse_b) val=$half td=15.5n rise=1 targ v(next) val=$half td=15.5n rise=2
   let s_ps = s_pair*1e12
   if d_pass > 0
     let d_ps = d_second*1e12

@@ -1,56 +1,46 @@
 braidmon spread: delays of eight matched pulse gates around the stable separation
-.param separation=2n width=200p
+.include $ROOT/benches/gate_drive.inc
+
+.param separation=2n
 
 * supply ramps up from zero, so no operating point is solved through the latches
 Vdd vdd 0 pwl(0 0 1n {vdd})
 Vlevel level 0 {vdd}
 
 * enable through the kit cell and the ring's own buffer
-Venable enable_source 0 pwl(0 0 1.2n 0 1.4n {vdd})
-Renable enable_source enable_drive 2k
-XENABLE_CELL enable_cell enable_drive vdd 0 sg13g2_buf_2
-XENABLE_BUFFER enable_cell en_buf vdd 0 enable_buffer
-Cw_enable en_buf 0 20f
-
-* three source pulses, a separation apart, into eight driver gates
-* The source pulse is 200 ps wide, so that the drivers fire fully at ss_cold as well.
-Vsource source 0 pwl(0 0 {2.5n} 0 {2.5n+20p} {vdd} {2.5n+20p+width} {vdd} {2.5n+40p+width} 0 {2.5n+separation} 0 {2.5n+separation+20p} {vdd} {2.5n+separation+20p+width} {vdd} {2.5n+separation+40p+width} 0 {2.5n+2*separation} 0 {2.5n+2*separation+20p} {vdd} {2.5n+2*separation+20p+width} {vdd} {2.5n+2*separation+40p+width} 0)
-Rsource source drive 1k
-XMP_INVERT inverted drive vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMN_INVERT inverted drive 0 0 sg13_lv_nmos w=2u l=0.13u
-XMP_TRIGGER trigger inverted vdd vdd sg13_lv_pmos w=12u l=0.13u
-XMN_TRIGGER trigger inverted 0 0 sg13_lv_nmos w=6u l=0.13u
+XENABLE enable_cell en_buf vdd 0 enable_chain
 
 * eight gates under test, each behind a driver gate and loaded by the next gate
 * Every pulse reaches a gate on in, as in the ring, so the inj device's mismatch stays out
-* of the tables. The driver fires three times a separation apart, and its second and third
+* of the tables. Each driver fires three times a separation apart, and its second and third
 * pulses leave it a separation apart as well, since both met the same separation.
-XDRIVER0 trigger 0 en_buf pulse0 vdd 0 pulse_gate
+XDRIVE0 pulse0 en_buf vdd 0 pulse_driver start=16n spacing={separation} count=3
 XGATE0 pulse0 0 en_buf out0 vdd 0 pulse_gate
 XNEXT0 out0 0 en_buf next0 vdd 0 pulse_gate
-XDRIVER1 trigger 0 en_buf pulse1 vdd 0 pulse_gate
+XDRIVE1 pulse1 en_buf vdd 0 pulse_driver start=16n spacing={separation} count=3
 XGATE1 pulse1 0 en_buf out1 vdd 0 pulse_gate
 XNEXT1 out1 0 en_buf next1 vdd 0 pulse_gate
-XDRIVER2 trigger 0 en_buf pulse2 vdd 0 pulse_gate
+XDRIVE2 pulse2 en_buf vdd 0 pulse_driver start=16n spacing={separation} count=3
 XGATE2 pulse2 0 en_buf out2 vdd 0 pulse_gate
 XNEXT2 out2 0 en_buf next2 vdd 0 pulse_gate
-XDRIVER3 trigger 0 en_buf pulse3 vdd 0 pulse_gate
+XDRIVE3 pulse3 en_buf vdd 0 pulse_driver start=16n spacing={separation} count=3
 XGATE3 pulse3 0 en_buf out3 vdd 0 pulse_gate
 XNEXT3 out3 0 en_buf next3 vdd 0 pulse_gate
-XDRIVER4 trigger 0 en_buf pulse4 vdd 0 pulse_gate
+XDRIVE4 pulse4 en_buf vdd 0 pulse_driver start=16n spacing={separation} count=3
 XGATE4 pulse4 0 en_buf out4 vdd 0 pulse_gate
 XNEXT4 out4 0 en_buf next4 vdd 0 pulse_gate
-XDRIVER5 trigger 0 en_buf pulse5 vdd 0 pulse_gate
+XDRIVE5 pulse5 en_buf vdd 0 pulse_driver start=16n spacing={separation} count=3
 XGATE5 pulse5 0 en_buf out5 vdd 0 pulse_gate
 XNEXT5 out5 0 en_buf next5 vdd 0 pulse_gate
-XDRIVER6 trigger 0 en_buf pulse6 vdd 0 pulse_gate
+XDRIVE6 pulse6 en_buf vdd 0 pulse_driver start=16n spacing={separation} count=3
 XGATE6 pulse6 0 en_buf out6 vdd 0 pulse_gate
 XNEXT6 out6 0 en_buf next6 vdd 0 pulse_gate
-XDRIVER7 trigger 0 en_buf pulse7 vdd 0 pulse_gate
-XGATE7 pulse7 0 en_buf out7 vdd 0 pulse_gate
+XDRIVE7 pulse7 en_buf vdd 0 pulse_driver start=16n spacing={separation} count=3
+XGATE7 pulse7 0 en_buf out7 vdd 0 pulse_gate_tap
 XNEXT7 out7 0 en_buf next7 vdd 0 pulse_gate
 
-* gate 7 also drives the tap, as stage 7 does in the ring
+* gate 7 has no output capacitor and drives the tap route and tap, as stage 7 does in the ring
+Cw_tap_route out7 0 3f
 XTAP_BUFFER out7 tap_clock vdd 0 tap_buffer
 XPRESCALER tap_clock counter_clock vdd 0 prescaler
 XCOUNTER_INPUT counter_input counter_clock vdd 0 sg13g2_buf_1
@@ -65,11 +55,11 @@ let half = @vlevel[dc]/2
 * isolated delays, one pulse
 alterparam separation = 5n
 reset
-tran 2p 3.6n 0 10p uic
+tran 2p 17.1n 0 10p uic
 echo "gate,d_iso_ps" > spread_isolated.csv
 let d_sum = 0
 foreach k 0 1 2 3 4 5 6 7
-  meas tran d_iso trig v(pulse$k) val=$&half td=2n rise=1 targ v(out$k) val=$&half td=2n rise=1
+  meas tran d_iso trig v(pulse$k) val=$&half td=15.5n rise=1 targ v(out$k) val=$&half td=15.5n rise=1
   let d_iso_ps = d_iso*1e12
   echo "$k,$&d_iso_ps" >> spread_isolated.csv
   let d_sum = d_sum + d_iso
@@ -84,7 +74,7 @@ set d_mean = $&d_sum
 echo "gate,s_ps,d_ps" > spread.csv
 foreach ratio 4.5 4.8 5.1 5.6
   let separation_s = $ratio*$d_mean/8
-  let stop_s = 2.5n + 2*separation_s + 8*$d_mean/8
+  let stop_s = 16n + 2*separation_s + 8*$d_mean/8
   alterparam separation = $&separation_s
   reset
   tran 2p $&stop_s 0 10p uic
@@ -92,9 +82,9 @@ foreach ratio 4.5 4.8 5.1 5.6
     let pair = 0
     let third = 0
     let passed = 0
-    meas tran pair trig v(pulse$k) val=$&half td=2n rise=2 targ v(pulse$k) val=$&half td=2n rise=3
-    meas tran third trig v(pulse$k) val=$&half td=2n rise=3 targ v(out$k) val=$&half td=2n rise=3
-    meas tran passed trig v(pulse$k) val=$&half td=2n rise=3 targ v(next$k) val=$&half td=2n rise=3
+    meas tran pair trig v(pulse$k) val=$&half td=15.5n rise=2 targ v(pulse$k) val=$&half td=15.5n rise=3
+    meas tran third trig v(pulse$k) val=$&half td=15.5n rise=3 targ v(out$k) val=$&half td=15.5n rise=3
+    meas tran passed trig v(pulse$k) val=$&half td=15.5n rise=3 targ v(next$k) val=$&half td=15.5n rise=3
     let s_ps = pair*1e12
     let d_ps = third*1e12
     if pair > 0

@@ -46,12 +46,16 @@ class Environment:
         return cls(values["SIGNOFF_DIR"], values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], vdd)
 
 
-def compose(deck, header, netlist):
-    """The deck's title, then the header and netlist, then the rest of the deck."""
+def compose(deck, header, netlist, root=ROOT):
+    """The deck's title, then the header and netlist, then the rest of the deck.
+
+    $ROOT in the deck becomes the project's root, as signoff resolves it in plain decks.
+    """
     lines = Path(deck).read_text().splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith(("*", ".")):
         raise ExtractionError(f"{deck} has no title line")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+    body = [line.replace("$ROOT", str(root)) for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
 def check_log(text, may_fail=()):
@@ -67,11 +71,11 @@ def check_log(text, may_fail=()):
     return bad
 
 
-def run(environment, deck, name, may_fail=()):
+def run(environment, deck, name, may_fail=(), root=ROOT):
     """Run one deck in the run folder as NAME.sp, with its log in NAME.log."""
     run_dir = environment.run_dir
     path = run_dir / f"{name}.sp"
-    path.write_text(compose(deck, environment.header, environment.netlist))
+    path.write_text(compose(deck, environment.header, environment.netlist, root))
     log_path = run_dir / f"{name}.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, stdout=log,

@@ -292,9 +292,9 @@ def run_bench(environment, report, root=ROOT):
     benches = Path(root) / "benches"
 
     # transistor runs at this corner
-    deck.run(environment, benches / "model_inject.sp", "inject")
-    deck.run(environment, benches / "model_sweep.sp", "sweep", may_fail=SWEEP_MEASURES)
-    deck.run(environment, benches / "model_ring.sp", "ring")
+    deck.run(environment, benches / "model_inject.sp", "inject", root=root)
+    deck.run(environment, benches / "model_sweep.sp", "sweep", may_fail=SWEEP_MEASURES, root=root)
+    deck.run(environment, benches / "model_ring.sp", "ring", root=root)
 
     gate, tap, lead_ps = build_tables(run_dir)
     write_table(run_dir / "gate.tbl", gate)
@@ -329,7 +329,7 @@ RANDOM_WALK_SEED = 7
 def random_walk(environment, report, vvp, tables, model_period_ns, root=ROOT):
     """Random-walk slope of the model with .noise jitter, over that of an inverter ring."""
     run_dir = environment.run_dir
-    deck.run(environment, Path(root) / "benches" / "model_noise.sp", "noise")
+    deck.run(environment, Path(root) / "benches" / "model_noise.sp", "noise", root=root)
     noise = read_quantities(run_dir / "noise.csv", NOISE_QUANTITIES)
 
     # the bias must hold the gate armed, with its reset node high

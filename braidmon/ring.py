@@ -111,16 +111,15 @@ def post_ring(report, run_dir, vdd, after=None):
     stages = _stage_edges(data, vdd)
     pulses = count_pulses(stages, t_from, t_end)
     report.add("pulses", pulses)
-    if pulses == 0:
-        report.fail("ring is dead after the settling window")
+
+    # A ring that lost a pulse still reports its count, so that the pulse rows read it, and
+    # gives no period or spacing, so that every row on those reads the sample as unmeasured.
+    if pulses != 2:
+        report.note(f"{pulses} pulses in the ring, so no period or spacing")
         return
 
     taps = [within(e, t_from, t_end) for e in stages]
     report.add("period_ns", np.mean(np.concatenate([periods(e, pulses) for e in taps])) * 1e9)
-
-    if pulses != 2:
-        report.fail(f"spacing is undefined with {pulses} pulses in the ring")
-        return
     values = np.concatenate([spacings(e, 2) for e in taps])
     report.add("spacing", worst_spacing(values))
 

@@ -103,7 +103,15 @@ def extract(s, d, d0):
             x_prev, m_prev = x, m
     figures["s_2_ps"] = None if s_2 is None else float(s_2)
 
-    figures["first_lap_margin"] = (d0 + 3 * figures["d_inf_ps"]) / figures["s_r_ps"]
+    # Chord from the first-lap separation to the stable point. A spacing error passes a gate
+    # with a gain of 1 + 2 m, so the start converges only while the chord m is shallower than -1.
+    s_1 = d0 + 3 * figures["d_inf_ps"]
+    figures["first_lap_ps"] = float(s_1)
+    if s_1 < S[0]:
+        figures["startup_slope"] = None
+    else:
+        d_1 = float(np.interp(s_1, S, D))
+        figures["startup_slope"] = float((d_1 - figures["d_star_ps"]) / (s_1 - s_star))
     figures["region_margin"] = None if s_2 is None else float(s_2 / s_star)
     figures["all_pass"] = not rejected.size
     return figures
@@ -120,10 +128,13 @@ def post_separation(report, run_dir):
     if figures["all_pass"]:
         report.note("every separation passes, so s_r_ps is the smallest swept separation (an upper bound)")
     for name in ("slope", "d_inf_ps", "s_r_ps", "s_star_ps", "d_star_ps", "s_2_ps",
-                 "first_lap_margin", "region_margin"):
+                 "first_lap_ps", "startup_slope", "region_margin"):
         if figures[name] is None:
             continue
         report.add(name, figures[name])
+    if figures["startup_slope"] is None:
+        report.fail(f"the first-lap separation {figures['first_lap_ps']:.1f} ps lies under the "
+                    f"rejection edge {figures['s_r_ps']:.1f} ps, so the first lap loses a pulse")
     if figures["s_2_ps"] is None:
         report.fail(f"slope is still steeper than {REPULSIVE_SLOPE} at the end of the sweep, "
                     "so s_2_ps and region_margin are unknown")

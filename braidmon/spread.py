@@ -44,7 +44,7 @@ def gate_tables(run_dir):
 
 def run_bench(environment, report, root=ROOT):
     run_dir = environment.run_dir
-    deck.run(environment, Path(root) / "benches" / "spread.sp", "spread", may_fail=MEASURES)
+    deck.run(environment, Path(root) / "benches" / "spread.sp", "spread", may_fail=MEASURES, root=root)
 
     paths = []
     for gate, table in enumerate(gate_tables(run_dir)):

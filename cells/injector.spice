@@ -2,8 +2,9 @@
 .subckt injector en inj vdd vss
 
 * trigger delay, eleven stages
-* The pulse must start well after the buffered en has turned the feet on, so eleven
-* inverters stand before the pulse former, three or more buffered en edge times.
+* en_buf ramps up over a few laps, and the pulse must come while the feet are still
+* rising but already strong enough to fire the injected gates. Eleven inverters behind
+* the far end of en_buf place it at about 0.7 to 0.8 of the supply on the ramp.
 XMPT1 d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; near-minimum stages, delay per stage tracks the core devices
 XMNT1 d1 en vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum width, a light load on the far end of en_buf
 XMPT2 d2 d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u

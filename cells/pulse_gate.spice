@@ -1,5 +1,8 @@
 * braidmon pulse gate, 16 transistors
-.subckt pulse_gate in inj en out vdd vss
+
+* bare gate, also stage 7 of the ring, whose tap route and tap buffer take the place of
+* the output capacitor
+.subckt pulse_gate_tap in inj en out vdd vss
 
 * input pull-down at Vcrit (node x)
 * The gate device is driven by the reset node r, so the input path closes when the gate
@@ -39,5 +42,10 @@ XMPO1 o1 e vdd vdd sg13_lv_pmos w=4.84u l=0.13u ; series pair sized for the next
 XMPO2 out x o1 vdd sg13_lv_pmos w=4.84u l=0.13u
 XMNO1 out x vss vss sg13_lv_nmos w=0.78u l=0.13u ; small, so it lets go quickly while x falls and out rises
 XMNO2 out e vss vss sg13_lv_nmos w=0.41u l=0.13u ; ends the pulse once e is up
-XCO out vss cap_cmim w=1.15u l=1.14u ; output load, with the next input it sets the forward delay; 1.30 um2 is the smallest MIM (MIM.f)
+.ends pulse_gate_tap
+
+* gate with its output load
+.subckt pulse_gate in inj en out vdd vss
+XGATE in inj en out vdd vss pulse_gate_tap
+XCO out vss cap_cmim w=1.15u l=1.14u ; with the next input it sets the forward delay; 1.30 um2 is the smallest MIM (MIM.f)
 .ends pulse_gate

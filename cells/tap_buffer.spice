@@ -2,8 +2,8 @@
 .subckt tap_buffer in out vdd vss
 
 * input inverter
-XMN_INPUT inverted in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; near the switching balance with the PMOS, to keep the pulse width
-XMP_INPUT inverted in vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ; 1.5 um of input gate (3.2 fF), the stage 7 load the model assumes
+XMN_INPUT inverted in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; smallest device, s7 must stay close to the other ring nodes
+XMP_INPUT inverted in vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; twice the NMOS, so the pulse keeps its width
 
 * output inverter
 XMN_OUTPUT out inverted vss vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ; half the PMOS, so tap_clk switches near mid-supply

@@ -4,8 +4,9 @@ Design review findings
 The findings below came from two readings of the plan against the specification, made by
 reading and calculation, without circuit simulation. The table keeps every finding
 that held, with the fix taken and the bench, test or run that covers it. R1 to R13 are from
-the first reading, S1 and S2 from the second, and C1 to C7 from a reading of the first cut's
-netlists, benches and records with the benches rerun. Figures quoted here come from
+the first reading, S1 and S2 from the second, C1 to C7 from a reading of the first cut's
+netlists, benches and records with the benches rerun, and D1 to D6 from a reading of the
+drawn ring's start-up and sign-off records. Figures quoted here come from
 ``signoff run signoff/braidmon.toml`` in the CI run of commit 1f912c3 unless another run is
 named.
 
@@ -24,15 +25,12 @@ named.
        (pulses = 0 in the plan's example at tt).
      - serious
      - Project rule D0 + 3 D∞ ≥ 1.2 S_r at every corner and crossing.
-     - ``separation.first_lap_margin`` (project row ``first_lap_margin``, 1.08 to 1.62 on
-       the extracted gate, unmet at tt and ff_cold and listed), and ``enable.pulses`` and
-       ``ring.pulses`` (2 after every enable and in every sample). The rule did not predict
+     - ``separation.first_lap_margin`` was the first row for it. It did not predict
        start-up: the extracted ring lost a pulse at ss_cold with a margin of 1.58, through
-       delays that grow from pass to pass at the injected stages (doc/notes/ring.md). The
-       lag resistor was shortened from 7 to 3.8 kohm for it. Under mismatch at ss_cold 10
-       of 30 samples still keep one pulse (``make matching``, doc/corners.md), listed as
-       startup_mismatch with four attempts, among them a drawn prefire that fires every
-       gate once before the pair and kept two pulses in only 11 of 30 samples.
+       delays that grow from pass to pass at the injected stages (doc/notes/ring.md), and
+       it was replaced by ``startup_slope`` and the yield row ``startup_yield`` (D2, D4).
+       ``enable.pulses`` and ``ring.pulses`` read 2 after every enable and in every sample
+       of the typical corner.
    * - R2
      - The stable point D = S/4 sits past the end of the repulsive region, so the slope
        row fails and the point moves across the kink between corners.
@@ -57,14 +55,14 @@ named.
      - en reaches the ring with 200 to 400 ps edges, so an injector fired from en's
        midpoint meets feet that are only partly on and may leave 0 or 1 pulses.
      - serious
-     - ring_core buffers en locally (a 12 um PMOS drives the eight feet) and the injector
-       is triggered from the buffered net through eleven inverters, so the pulse starts
-       three or more buffered edge times after the feet turn on. Five inverters and a 6 um
-       buffer, the first cut, gave about one edge time (176 ps against a 202 ps edge at tt),
-       and the ring still started, but without the margin asked for.
+     - ring_core buffers en locally and the injector is triggered from the far end of the
+       buffered net through eleven inverters. The first cut's buffer turned the feet fully
+       on before the pulse. Since D2 the buffer ramps en_buf over a few laps on purpose and
+       the pulse comes at 0.6 to 0.9 VDD on the ramp, strong enough to fire the injected
+       gates.
      - ``enable`` bench: ring A driven by a kit cell with its route, ring B by a 1 ns edge,
-       2 pulses after every enable at every corner, and the project row ``injector_lead``
-       (at least 3 edge times).
+       2 pulses after every enable at every corner, and the project row
+       ``feet_at_injection`` (0.6 to 0.9 of VDD).
    * - R5
      - idd_ma left out the counter, which draws nothing under d_cosim.
      - serious
@@ -169,8 +167,8 @@ named.
      - The reset pull-up's gate follows the reset node through 3.8 kohm of rppd, so the
        fight at Vcrit outlasts the opening of the input path and the curve falls more
        gently. Fourteen attempts are recorded in doc/notes/ring.md. No gate of this family
-       within 16 transistors met both start-up margins, so region_margin and
-       first_lap_margin stay listed.
+       within 16 transistors met the region margin together with the first-lap margin of
+       the time, so region_margin stays listed.
      - ``separation.slope`` and ``separation.region_margin`` at every corner, on the
        extracted gate in signoff/pulse_gate.toml and signoff/braidmon.toml.
    * - C2
@@ -222,4 +220,63 @@ named.
      - The paragraph gives the relation only, and the period and code stand once, in the
        characteristics table with the run named.
      - doc/datasheet.md.
-
+   * - D1
+     - The separation bench fired its two driver gates from a 120 ps source pulse through a
+       2/1 um trigger, the drive that the model sweep had replaced. At ss_hot and ss_cold its
+       D* sat 4.3 to 4.8 % above the ring's T/8, so the slope, S_r and both start-up figures
+       came from a distorted curve.
+     - serious
+     - One include, benches/gate_drive.inc, holds the enable chain and the pulse-pair drive
+       (200 ps source pulse, 4/2 um trigger) for the separation, model sweep, spread and
+       model injection benches.
+     - @@D1
+   * - D2
+     - Under mismatch at ss_cold 10 of 30 rings kept one pulse after start-up, and a
+       one-pulse ring reads about 60 % of its code with nothing to say so.
+     - serious
+     - Mismatch attribution (doc/notes/ring.md) named the stage that drives an injected
+       stage, its reset devices, and the load on s7. The enable buffer now ramps the feet
+       over a few laps with the injector firing part way up, stage 7 has no output
+       capacitor (pulse_gate_tap), and the tap buffer's input is the smallest inverter.
+     - Project row ``startup_yield`` (two pulses in every one of 30 samples at ss_cold,
+       @@D2row) and ``make matching`` at the four corners (doc/corners.md, @@D2matching).
+       Eight attempts are recorded in doc/notes/ring.md.
+   * - D3
+     - s7 carried the tap buffer input (3.2 fF) and the longest route of the core, no deck
+       had the route from the s7 pin to the tap buffer, and stage 0 behind it was the
+       slowest gate and the one that rejected in failing samples.
+     - serious
+     - A 3 fF route estimate from the s7 pin to the tap buffer in every deck that loads s7
+       outside the core (ring, enable, model ring, model sweep, capture and the top
+       schematic), the tap buffer's input at 0.15/0.3 um, and no output MIM on stage 7, so
+       s7 carries about what the other ring nodes do. Balancing by a dummy tap on s3 was
+       tried and lost yield (attempt 5).
+     - ``ring``, ``enable`` and ``macro`` benches, and ``model.model_agreement`` with the
+       stage 7 table measured on pulse_gate_tap with its tap and route.
+   * - D4
+     - first_lap_margin stood as out of reach although an earlier gate met it alone, and
+       it read 1.58 to 1.61 at ss_cold, the corner that loses pulses, so it did not guard
+       start-up.
+     - serious
+     - Replaced by ``startup_slope``, the chord of the delay-separation curve from the
+       first-lap separation D0 + 3 D∞ to the stable point, at least -1, since a spacing
+       error passes a gate with a gain of 1 + 2 x chord. Taken in the ring for each
+       recorded sample at ss_cold, the chord at the injected stages was -1.19 to -1.57
+       in every failing sample and -0.79 to -1.19 in the passing ones.
+     - Project row ``startup_slope`` (@@D4) and the yield row of D2.
+   * - D5
+     - CI took 48 min 48 s on 8 cores, the configurations ran one after another, and the
+       enable bench ran 212 ns at four corners in two configurations.
+     - minor
+     - ``make signoff`` runs the three configurations side by side with 5, 2 and 1 jobs,
+       and the enable bench's on-times are 26 ns, enough for the 20 ns settling limit and
+       its spacing window.
+     - CI time (@@D5), listed in signoff/pending while it is over 35 minutes.
+   * - D6
+     - A ring started with its pair 3/8 of a ring apart kept one pulse at every corner, and
+       no figure stated the capture range.
+     - minor
+     - The capture bench delays one pulse of the settled ring by a switched load on s7
+       during one passage and finds the largest displacement from which the ring returns
+       to two pulses half a ring apart.
+     - ``make capture`` (capture/capture.toml), datasheet section on start-up (@@D6).

@@ -37,8 +37,8 @@ SIZES = {
     # enable_buffer
     "MPE1": ("pmos", 2.0, 0.13, 1),
     "MNE1": ("nmos", 1.0, 0.13, 1),
-    "MPE2": ("pmos", 12.0, 0.13, 6),
-    "MNE2": ("nmos", 6.0, 0.13, 6),
+    "MPE2": ("pmos", 1.8, 2.0, 6),
+    "MNE2": ("nmos", 3.0, 2.0, 6),
 }
 
 LAYERS = {
@@ -300,8 +300,8 @@ def joiner(canvas, devices, net, y):
     return xs
 
 
-def draw_pulse_gate(layout):
-    cell = layout.create_cell("pulse_gate")
+def draw_pulse_gate(layout, name="pulse_gate", output_cap=True):
+    cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     nmos = {name: Mos(layout, name, x, nets, top=NMOS_TOP) for name, (x, nets) in NMOS_ROW.items()}
     pmos = {name: Mos(layout, name, x, nets, bottom=PMOS_BOTTOM) for name, (x, nets) in PMOS_ROW.items()}
@@ -412,7 +412,8 @@ def draw_pulse_gate(layout):
 
     # MIM capacitors, bottom plates on vss
     caps = {}
-    for name, (x, y) in {"XCR": (0.9, 0.6), "XCO": (13.1, 0.6)}.items():
+    places = {"XCR": (0.9, 0.6), "XCO": (13.1, 0.6)} if output_cap else {"XCR": (0.9, 0.6)}
+    for name, (x, y) in places.items():
         _, width, length = SIZES[name]
         canvas.place(pcell(layout, "cmim", w=f"{width}u", l=f"{length}u"), x, y)
         caps[name] = db.DBox(x, y, x + width, y + length)
@@ -436,7 +437,8 @@ def draw_pulse_gate(layout):
         canvas.box("TopMetal1", joined.left, joined.bottom, joined.right, joined.top)
 
     top_plate("XCR", R_LANDING_X, LEVEL["r"])
-    top_plate("XCO", 13.7, LEVEL["out"])
+    if output_cap:
+        top_plate("XCO", 13.7, LEVEL["out"])
 
     pins = {"en": tracks["en"][0], "inj": tracks["inj"][0]}
     canvas.label("Metal3", "in", 0.2, LEVEL["in"])
@@ -568,7 +570,7 @@ def draw_enable_buffer(layout):
     return cell, {"en": (pad_1, LOGIC_PAD), "en_buf": (out_x, LOGIC_PAD)}
 
 
-def draw_ring_core(layout, gate, gate_pins):
+def draw_ring_core(layout, gate, tap_gate, gate_pins):
     cell = layout.create_cell("ring_core")
     canvas = Canvas(layout, cell)
 
@@ -580,7 +582,8 @@ def draw_ring_core(layout, gate, gate_pins):
         canvas.place(gate, x, top_y)
         frames[column] = db.DCplxTrans(1.0, 0, False, x, top_y)
         bottom = db.DCplxTrans(1.0, 180, False, x + GATE_WIDTH, GATE_HEIGHT)
-        cell.insert(db.DCellInstArray(gate.cell_index(), bottom))
+        bottom_gate = tap_gate if 7 - column == 7 else gate
+        cell.insert(db.DCellInstArray(bottom_gate.cell_index(), bottom))
         frames[7 - column] = bottom
 
     def at(stage, x, y):
@@ -694,9 +697,10 @@ def main():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     gate, gate_pins = draw_pulse_gate(layout)
-    ring = draw_ring_core(layout, gate, gate_pins)
+    tap_gate, _ = draw_pulse_gate(layout, "pulse_gate_tap", output_cap=False)
+    ring = draw_ring_core(layout, gate, tap_gate, gate_pins)
 
-    for top in (gate, ring):
+    for top in (gate, tap_gate, ring):
         path = os.path.join(out_dir, f"{top.name}.gds")
         options = db.SaveLayoutOptions()
         options.add_cell(top.cell_index())

@@ -10,9 +10,16 @@ CORNERS_JOBS ?= 8
 crossings:
 	cd $(CORNERS_ROOT) && signoff run crossings/crossings.toml -j $(CORNERS_JOBS) --out $(CORNERS_BUILD)/crossings
 
-# ring period spread: 300 samples at tt, 30 at ss_cold
+# start-up yield at the four corners and the period spread: 100 samples at ss_cold, 30 at
+# ss_hot and ff_cold and 300 at tt; the first 30 of a run are the seeds of the rows
+MATCHING_SAMPLES := ss_cold:100 ss_hot:30 ff_cold:30 tt:300
+
 matching:
-	cd $(CORNERS_ROOT) && signoff sim signoff/braidmon.toml ring --corner tt --samples 300 -j $(CORNERS_JOBS) --out $(CORNERS_BUILD)/matching_tt
-	cd $(CORNERS_ROOT) && $(PYTHON) -m braidmon.matching $(CORNERS_BUILD)/matching_tt --corner tt
-	cd $(CORNERS_ROOT) && signoff sim signoff/braidmon.toml ring --corner ss_cold --samples 30 -j $(CORNERS_JOBS) --out $(CORNERS_BUILD)/matching_ss_cold
-	cd $(CORNERS_ROOT) && $(PYTHON) -m braidmon.matching $(CORNERS_BUILD)/matching_ss_cold --corner ss_cold
+	mkdir -p $(CORNERS_BUILD)
+	cd $(CORNERS_ROOT) && for run in $(MATCHING_SAMPLES); do \
+	  corner=$${run%%:*}; samples=$${run##*:}; \
+	  signoff sim signoff/braidmon.toml ring --corner $$corner --samples $$samples -j $(CORNERS_JOBS) \
+	    --out $(CORNERS_BUILD)/matching_$$corner > $(CORNERS_BUILD)/matching_$$corner.log 2>&1; \
+	  echo "== $$corner"; \
+	  $(PYTHON) -m braidmon.matching $(CORNERS_BUILD)/matching_$$corner --corner $$corner || exit 1; \
+	done

@@ -38,7 +38,7 @@ def test_command_line_uses_supply(tmp_path):
     tap0 = two_pulse_edges(0.3e-9, 20e-9, 0.8e-9, 0.5)
     ring_record(tmp_path / "ring.txt", 20e-9, ring_taps(tap0, np.full(8, 0.1e-9)))
     result = post(["ring"], tmp_path, vdd="2.4")
-    assert result.returncode != 0 and "pulses = 0" in result.stdout
+    assert result.returncode == 0 and result.stdout == "pulses = 0\n"
 
 
 def test_missing_file_fails(tmp_path):

@@ -123,21 +123,21 @@ def test_post_ring(tmp_path):
     assert abs(dict(figures)["spacing"] - 0.5) == pytest.approx(0.20, abs=2e-3)
 
 
-def test_post_ring_one_pulse_fails_without_spacing(tmp_path):
+def test_post_ring_one_pulse_gives_the_count_alone(tmp_path):
     tap0 = np.arange(0.3e-9, 30e-9, PERIOD)
     ring_record(tmp_path / "ring.txt", 30e-9, ring_taps(tap0, equal_delays(PERIOD)))
     code, figures, err = run_post(["ring"], tmp_path)
-    assert code != 0
-    assert dict(figures) == {"pulses": 1, "period_ns": pytest.approx(0.8, abs=1e-3)}
-    assert "spacing is undefined" in err
+    assert code == 0, err
+    assert dict(figures) == {"pulses": 1}
+    assert "no period or spacing" in err
 
 
-def test_post_ring_dead_fails(tmp_path):
+def test_post_ring_dead_gives_zero_pulses(tmp_path):
     ring_record(tmp_path / "ring.txt", 10e-9, [[]] * 8)
     code, figures, err = run_post(["ring"], tmp_path)
-    assert code != 0
+    assert code == 0, err
     assert dict(figures) == {"pulses": 0}
-    assert "dead" in err
+    assert "no period or spacing" in err
 
 
 def test_post_ring_truncated_fails(tmp_path):

@@ -65,7 +65,11 @@ def test_extract_analytic_curve():
     # a five-point quadratic on this exponential reads about 1 % steep
     assert figures["slope"] == pytest.approx(-(s_star / 4 - D_INF) / LENGTH, rel=0.02)
     assert figures["s_2_ps"] == pytest.approx(s_2, abs=1.5)
-    assert figures["first_lap_margin"] == pytest.approx((D0 + 3 * delay(s[-1])) / EDGE, rel=1e-6)
+    s_1 = D0 + 3 * delay(s[-1])
+    assert figures["first_lap_ps"] == pytest.approx(s_1, rel=1e-9)
+    # the table's linear interpolation at s_1 reads a little above the exponential
+    chord = (delay(s_1) - s_star / 4) / (s_1 - s_star)
+    assert figures["startup_slope"] == pytest.approx(chord, rel=0.02)
     assert figures["region_margin"] == pytest.approx(s_2 / s_star, rel=0.01)
 
 
@@ -75,8 +79,8 @@ def test_post_separation(tmp_path):
     code, figures, err = run_post(["separation"], tmp_path)
     assert code == 0, err
     assert [name for name, _ in figures] == ["slope", "d_inf_ps", "s_r_ps", "s_star_ps",
-                                             "d_star_ps", "s_2_ps", "first_lap_margin",
-                                             "region_margin"]
+                                             "d_star_ps", "s_2_ps", "first_lap_ps",
+                                             "startup_slope", "region_margin"]
     values = dict(figures)
     assert -0.45 < values["slope"] < -0.35
     assert values["s_r_ps"] == EDGE
@@ -90,6 +94,14 @@ def test_short_sweep_has_no_s_2(tmp_path):
     names = [name for name, _ in figures]
     assert "s_2_ps" not in names and "region_margin" not in names and "slope" in names
     assert "steeper" in err
+
+
+def test_first_lap_under_rejection_edge_fails(tmp_path):
+    s, d = sweep()
+    write_tables(tmp_path, s, d, d0=-20.0)
+    code, figures, err = run_post(["separation"], tmp_path)
+    assert code != 0
+    assert "startup_slope" not in dict(figures) and "rejection edge" in err
 
 
 def test_no_stable_point_fails():

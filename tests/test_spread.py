@@ -1,10 +1,11 @@
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from braidmon import ExtractionError
-from braidmon.deck import Environment, check_log, compose
+from braidmon.deck import ROOT, Environment, check_log, compose
 from braidmon.model import (Table, compile_model, expected_code, period_ps, read_record, run_model,
                             write_table)
 from braidmon.spread import gate_tables
@@ -134,6 +135,21 @@ def test_compose_puts_header_and_netlist_under_the_title(tmp_path):
     lines = compose(deck, "/run/header.spice", "/run/cells.spice").splitlines()
     assert lines == ["braidmon test deck", ".include /run/header.spice", ".include /run/cells.spice",
                      "Vdd vdd 0 1.2", ".end"]
+
+
+def test_compose_resolves_the_project_root(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("braidmon test deck\n.include $ROOT/benches/gate_drive.inc\n.end\n")
+    lines = compose(deck, "h", "n", root="/project").splitlines()
+    assert lines[3] == ".include /project/benches/gate_drive.inc"
+
+
+def test_command_bench_decks_find_the_shared_drive():
+    for name in ("model_sweep.sp", "model_inject.sp", "spread.sp"):
+        text = compose(ROOT / "benches" / name, "h", "n")
+        includes = [line.split(None, 1)[1] for line in text.splitlines() if line.startswith(".include ")]
+        assert str(ROOT / "benches" / "gate_drive.inc") in includes
+        assert all(Path(path).is_file() for path in includes[2:])
 
 
 def test_compose_needs_a_title(tmp_path):

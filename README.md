@@ -88,11 +88,14 @@ the sampled benches run once.
 
 ## Layout
 
-pulse_gate and ring_core are drawn by one klayout.db script (`make layout`), from the kit's
-PCells and hand-placed wires. The eight gates stand in two rows, stage k+4 the point
-reflection of stage k, with the enable buffer and the injector between the rows. Both
-cells pass the kit's KLayout DRC and LVS in their own configurations of kind analog, and
-the project's own LU.b and wide-line spacing checks (`make rules`). Every transistor row
+pulse_gate, pulse_gate_tap and ring_core are drawn by one klayout.db script
+(`make layout`), from the kit's PCells and hand-placed wires. The eight gates stand in two
+rows, stage k+4 the point reflection of stage k, with the enable buffer and the injector
+between the rows. Stage 7 is pulse_gate_tap, the same gate without its output MIM, because
+the tap route and tap buffer load s7 in its place. pulse_gate and ring_core pass the kit's
+KLayout DRC and LVS in their own configurations of kind analog, pulse_gate_tap in
+signoff/braidmon.toml, and ring_core passes the project's own LU.b and wide-line spacing
+checks (`make rules`). Every transistor row
 of signoff/braidmon.toml is simulated on the extracted ring core and the extracted gate.
 The tap buffer and the prescaler are not drawn and stay schematics. The floorplan and
 the layout's failures are in doc/notes/layout.md.

@@ -6,24 +6,43 @@ figure names the run that made it.
 
 ## Matching
 
-`make matching` runs the ring bench with 300 mismatch samples at tt and 30 at ss_cold,
-and `python3 -m braidmon.matching` gives sigma over mean of the period with a 95 %
-interval from the normal approximation of the sigma estimate.
+`make matching` runs the ring bench with mismatch, 100 samples at ss_cold, 30 at ss_hot
+and ff_cold and 300 at tt, and `python3 -m braidmon.matching` reads each run. It counts the
+samples that keep two pulses, over the first 30 (the seeds of the rows) and over the whole
+run, and gives sigma over mean of the period of the two-pulse samples with a 95 % interval
+from the normal approximation of the sigma estimate.
 
-| Run | Netlist | Samples | Period mean | Sigma over mean | 95 % interval | Pulses |
-|---|---|---|---|---|---|---|
-| `make matching`, tt | extracted ring core, 3.8 kohm lag | 300 | 0.933 ns | 0.379 % | 0.351 to 0.412 % | 2 in every sample, spacing 0.49998 to 0.50002 |
-| `make matching`, ss_cold | extracted ring core, 3.8 kohm lag | 30 | | not defined | | 1 in 10 samples (11, 12, 13, 17, 21, 23, 25, 27, 28, 30) |
-| `signoff sim ... ring --corner tt --samples 300`, 7 kohm lag (earlier) | schematic gate and ring core | 300 | 0.881 ns | 0.435 % | 0.403 to 0.473 % | 2 in every sample |
+### Start-up yield
 
-At tt the 300-sample run backs the locked row of at most 1.2 % over 30 samples with a
-wide margin, and every sample keeps two pulses half a ring apart.
+Samples that keep two pulses after start-up. The first row is the design before the feet
+ramp, and the attempts are described in doc/notes/ring.md.
 
-At ss_cold a third of the matched rings lose a pulse at start-up and run on with one, so
-their code would read half. The nominal ring starts at ss_cold, and the locked start-up
-rows are judged without mismatch, so no CI row sees this. Sample 11 shows the mechanism
-(doc/notes/ring.md, start-up under mismatch at ss_cold). It is listed in signoff/pending
-as startup_mismatch.
+| Design | Run | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| before: fast feet, stage 7 with its MIM, 1.5 um tap input, no tap route | `make matching` (tt, ss_cold), `signoff sim ... ring --samples 10` (ss_hot, ff_cold) | 300 of 300 | 10 of 10 | 20 of 30 (11, 12, 13, 17, 21, 23, 25, 27, 28, 30 lost) | 10 of 10 |
+| attempt 5, balanced loads (scratch) | failing samples only | | | 3 of 10 failing | |
+| attempt 6, feet ramp (scratch) | 30 samples | | | 28 of 30 (28, 29 lost) | |
+| attempt 7, feet ramp, stage 7 without MIM, small tap input, 3 fF tap route (scratch) | 30 samples, 10 at tt | 10 of 10 | | 30 of 30 | |
+| attempt 7 drawn (kept) | `make matching` | 300 of 300 | 30 of 30 | 94 of 100, 28 of the first 30 (13, 17, 62, 82, 85, 96 lost) | 30 of 30 |
+
+The ss_hot and ff_cold rows of the old design have 10 samples only, from
+`signoff sim signoff/braidmon.toml ring --corner tt,ss_hot,ff_cold --samples 10`, because
+the 30-sample runs at those corners were only made on the kept design.
+
+### Period spread
+
+| Run | Netlist | Samples with two pulses | Period mean | Sigma over mean | 95 % interval |
+|---|---|---|---|---|---|
+| `make matching`, tt | kept design | 300 | 0.931 ns | 0.382 % | 0.354 to 0.415 % |
+| `make matching`, ss_hot | kept design | 30 | 1.504 ns | 0.328 % | 0.261 to 0.442 % |
+| `make matching`, ss_cold | kept design | 94 | 1.561 ns | 0.384 % | 0.336 to 0.449 % |
+| `make matching`, ff_cold | kept design | 30 | 0.602 ns | 0.337 % | 0.268 to 0.454 % |
+| `make matching`, tt | before the feet ramp | 300 | 0.933 ns | 0.379 % | 0.351 to 0.412 % |
+
+At every corner the spread is far inside the locked row of at most 1.2 % over 30 samples.
+At ss_cold 6 of 100 matched rings still lose a pulse at start-up. Their code would read
+about 60 % of the right one. The project row startup_yield asks for two pulses in every
+one of 30 samples at ss_cold and is listed in signoff/pending with its best count.
 
 ## Crossings
 
@@ -31,7 +50,9 @@ as startup_mismatch.
 the ring core and injector, prescaler for the tap buffer and prescaler) at six crossings
 of the ranges, on the extracted gate and ring core with the tap buffer and prescaler as
 schematics. The figures below come from `signoff run crossings/crossings.toml` on the
-final design (3.8 kohm lag resistor).
+design before the feet ramp and the stage 7 change (3.8 kohm lag resistor). They were not
+rerun on the kept design, and the first-lap margin column is the row that startup_slope
+has since replaced (the crossings configuration now holds startup_slope).
 
 | Crossing | Slope | First-lap margin | Region margin | Ring pulses | Ring spacing | Prescaler ratio | Prescaler low-phase margin |
 |---|---|---|---|---|---|---|---|

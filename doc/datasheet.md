@@ -23,8 +23,11 @@ over 16 or 256 cycles of the 100 MHz reference.
 
 ## Conversion
 
-A rising edge on start raises ring_en. The injector fires one pulse into stages 0 and 4
-at the same instant, so the ring starts at its stable spacing. The counter first clears its
+A rising edge on start raises ring_en. The ring core's enable buffer brings the gates'
+feet up over a few laps, and the injector fires one pulse into stages 0 and 4 at the same
+instant while the feet are still rising, at 0.6 to 0.8 of the supply. The first laps then
+run slower than the settled ring, and the gap between the pulses closes onto half a ring
+from the long side. The counter first clears its
 ctr_clk-domain count through a request and acknowledge pair, which needs the ring to be
 running, and then opens the window. Every ctr_clk edge at which the synchronised window is
 high is counted. The closed window is synchronised back, the code is captured, done rises
@@ -100,7 +103,8 @@ differ in which pulse meets the short gap, and both are measured. The capture ra
 smaller of the two.
 
 The capture bench (benches/capture.sp) runs the extracted ring core with the enable, tap
-buffer, prescaler and counter input of the ring bench, and a 3 fF route estimate on s7.
+route, tap buffer, prescaler and counter input of the ring bench, and reads the settled
+ring from 16 ns.
 Once the ring has settled, s7 is driven for one period by its own waveform of one period
 earlier, through ideal delay lines. In that copy one pulse (A) is taken from a line that is
 longer by the shift, so A leaves stage 7 shifted with its settled shape and the other
@@ -110,11 +114,6 @@ direction a bisection between no shift and a shift that loses a pulse brackets t
 five runs, to about 1 % of T. The post step measures every shift from its record, checks
 that B left stage 7 within 0.001 T of its settled time, and fails unless the runs bracket a
 single edge to 2 % of T.
-
-The route estimate is switched in between 6.4 and 6.9 ns, after start-up, while s7 is low. With the
-3 fF on s7 from the start, the ring at ss_cold starts with one pulse, whereas the ring bench
-without it starts with two (`signoff sim` of benches/ring.sp at ss_cold, with and without
-the capacitor).
 
 The table gives the capture range and, for each direction, the largest shift that was
 captured and the smallest that lost a pulse, as fractions of T. The true edge lies between
@@ -132,11 +131,7 @@ is what `make capture` runs, at commit 71883e2.
 The early side holds at least as much as the late side at every corner (0.017 T more at
 tt), so the range is set by late shifts. At ss_cold the ring returns only from shifts below
 0.04 T, less than half the fraction of the other corners, and that is also the corner at
-which start-up loses a pulse under mismatch and with the route connected from the start.
-The route matters here. A copy of the capture bench that leaves the route open, run the
-same way at ss_cold, gave 80 ps (0.051 T). The periods are those of the
-capture bench, whose route on s7 makes them 0.3 to 0.7 % longer than the macro bench's in
-the table above.
+@@CAPTURE_TAIL
 
 ## Code against process
 

@@ -1,6 +1,6 @@
 # Tap buffer and prescaler
 
-The tap buffer is two inverters near their switching balance (0.5 um NMOS and 1.0 um PMOS, then 1.0 um and 2.0 um), so the stage 7 pulse keeps about its width. Its input is 1.5 um of gate, 3.2 fF at tt, which is 1.9 times a 1 um by 0.13 um NMOS gate.
+The tap buffer is two inverters, the first at the smallest devices (0.15 um NMOS and 0.3 um PMOS) and the second at 1.0 um and 2.0 um, so the stage 7 pulse keeps about its width. The input was first 1.5 um of gate (3.2 fF at tt). That load slowed stage 7 and the gate after it enough to lose a pulse at start-up under mismatch, so the input is now as small as the kit allows, and stage 7 has no output capacitor (doc/notes/ring.md, start-up under mismatch).
 
 The prescaler is four TSPC stages (cells/tspc_stage.spice) and an output inverter, 38 transistors in all. Each stage is a falling-edge flip-flop with its output fed back, so it divides by two. While the clock is high, y is precharged low and x takes the inverted output. When the clock falls, y rises if x is low, and the output q is pulled the other way through its clocked PMOS or its NMOS. Both output edges happen in the low phase. At tt on the tap clock, q1 crosses half supply about 80 ps after the clock fall when it rises and 110 ps when it falls, because the fall waits for y.
 

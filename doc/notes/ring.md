@@ -59,8 +59,9 @@ the kit cell driving en). The enable bench prints this lead as a project row.
 
 A gate's output width depends on the width it receives. At ss_cold an 80 ps input pulse
 gave a 572 ps output pulse, so a sweep with a fixed source width said little about the ring.
-The separation bench now iterates the source width three times to the width the gate
-itself produces, and sweeps the pair with that width.
+The separation bench then iterated the source width three times to the width the gate
+itself produces, and swept the pair with that width. Driver pulse gates have since taken
+over that job (see "Separation table under the ring" and "Weak driver at the slow corners").
 
 ## Macro record too short for done
 
@@ -78,7 +79,7 @@ and 0.046 ps, because its stage had not begun to switch 20 ps after the input ed
 dip now bottoms halfway between stage 2's input and output edges in both rings, at 300 mV,
 which gives offsets of 1.2 to 4.7 ps.
 
-## Start-up under mismatch at ss_cold (open)
+## Start-up under mismatch at ss_cold
 
 `make matching` ran 30 mismatch samples of the extracted ring at ss_cold, and 10 of them
 kept only one pulse. In sample 11 the injector fires stages 0 and 4 at 3.44 and 3.45 ns.
@@ -166,6 +167,88 @@ longest route of the core (doc/notes/model.md), so a lighter load on s7 is still
 tried there. Staggering the two injections lengthens one pulse's first gap by what it
 takes from the other.
 
+### Which devices decide it
+
+We reran failing samples with the mismatch of one stage, or of one device, set back to
+nominal, on the extracted netlists of the sample runs. In the kit's MOS models mm_ok=0 on
+one instance shifts every later draw, so that cannot be used. An alter of the instance's
+delvto, factuo, w and l after the netlist is read (for example
+`alter @n.xdut.x81.nsg13_lv_nmos[delvto]=0`) leaves every other draw where it was, which we
+checked by printing delvto of two other devices before and after such an alter. The runs
+were 16 ns long and counted pulses from 11 ns, in scratch folders that were not kept.
+
+- On the ten failing samples of `make matching` at ss_cold, taking stage 7's mismatch off
+  turned 7 of them (12, 17, 21, 25, 27, 28 and 30) into two-pulse rings, and stage 3's or
+  stage 4's turned 13 and 23. No single stage, nor the injector or the enable buffer,
+  rescued sample 11. The stage that drives an injected stage decides it, most often stage
+  7, whose output s7 also carries the tap.
+- The load on s7 matters as much. No deck had put the route from the s7 pin to the tap
+  buffer. With the feet ramp of attempt 6, a 3 fF estimate for that route alone cut the
+  two-pulse samples among 13 hard ones (the ten above, 6, 10 and 29) from 11 to 7.
+- In the kept design the last failing sample, 17, keeps two pulses once the mismatch of
+  stage 4's MPR, MPK or MNINJ, or of the whole stage 3, is taken off. No other device of
+  stage 4 and no other whole stage does it. MPR and MPK set when the reset ramp starts and
+  how fast it runs, so the rejection edge of the injected stage moves with their
+  threshold and length mismatch.
+
+### Attempts on the ring
+
+These continue the numbering above. Unless named, the runs were scratch ngspice runs of the
+extracted netlists of `signoff sim signoff/braidmon.toml ring --corner ss_cold --samples 30`
+with the edits described, 22 ns long, pulses counted from 16 ns.
+
+5. Balanced loads. The injector moved to stages 1 and 5, a dummy tap buffer and 3 fF on s3,
+   and 3 fF on s7: 3 of the 10 failing samples started (12, 13 and 28). The same dummy with
+   the injection left at stages 0 and 4 started none, nor did the s7 route alone. With the
+   feet ramp of attempt 6 the dummy lost samples that the ramp alone kept (7 of the 13 hard
+   samples against 11). Every extra load on a ring node slows the gate that it feeds, so
+   balancing by adding load was dropped.
+6. Feet turned on gradually. A behavioural source on the 32 foot devices that steps to 0.6
+   VDD at 2.3 ns and ramps to VDD over 4 ns kept two pulses in all ten failing samples, over
+   8 ns in 9, and from 0.8 VDD over 8 ns in 6. An NMOS follower that steps en_buf to
+   VDD - Vtn (0.48 VDD at ss_cold) with a slow PMOS after it started none, because the
+   injected pulse died on the weak feet. An enable buffer whose output PMOS is long and
+   narrow makes en_buf itself a ramp, and the injector at the far end of en_buf fires part
+   way up. With 1 um by 1 um all ten started, with 1 um by 0.5 um nine and with 2 um by
+   0.5 um eight. The sizes that can be drawn with shared gate columns, 1.8 um by 2 um in six
+   fingers against a 3 um by 2 um NMOS, kept two pulses in 28 of the 30 samples (28 and 29
+   lost, in both stage 0 runs 23 % slower than the other stages). Taking the pulse former
+   from the fifth or seventh trigger inverter, or a skewed first inverter, moved the
+   injection from 0.78 to 0.68 VDD on the ramp and did not change 28 and 29.
+7. Stage 7 without its output capacitor, and the tap buffer's input inverter at 0.15 um and
+   0.3 um, with the feet ramp of attempt 6 and the 3 fF route. The tap buffer's input and
+   the route then stand in for stage 7's output MIM, and s7 carries about what the other
+   ring nodes do. The scratch netlists kept two pulses in 30 of 30 samples at ss_cold and
+   in the first 10 at tt. Drawn (stage 7 is pulse_gate_tap, the gate without its MIM), the
+   ring kept two pulses in 28 of 30 samples at ss_cold
+   (`signoff sim signoff/braidmon.toml ring --corner ss_cold --samples 30`, 13 and 17
+   lost). The drawn netlist differs from the scratch one in its parasitics and in the
+   mismatch draws of the changed devices. This design is kept, and `make matching`
+   (doc/corners.md) gives its yield at every corner.
+8. Reset devices with more area, on the kept netlists of samples 1 to 4, 13 and 17. MPR at
+   twice its width and length in every stage (the same ratio with half the mismatch) lost
+   samples 3 and 4 as well, because its larger gate loads xb and moves the whole reset.
+   MPR and MPK both at twice the size kept 13 but not 17.
+
+Attempt 7 is kept, and the ss_cold yield row stays in signoff/pending with its best count.
+The failures left are set by the reset devices of the injected stage and the stage before
+it. Giving them the area that their mismatch needs changes the gate's timing, so it has to
+come with a new sizing of the whole reset path and its layout, checked against the slope
+and separation rows.
+
+## Feet ramp at start-up
+
+The enable buffer now brings en_buf up over a few laps (10 to 90 % in about 3.4 ns at
+ss_cold), and the injector, eleven inverters behind the far end of en_buf, fires while the
+feet are still rising. The first laps then run on weak feet while the reset ramps, which do
+not pass through the feet, keep their speed, so the gap at the injected stages starts long
+and closes onto the stable point from the flat side of the curve. The old row
+injector_lead asked for the opposite (the pulse three edge times after fully-on feet) and
+was replaced by feet_at_injection, which holds the feet between 0.6 and 0.9 VDD when the
+injector pulse reaches half swing. Below about 0.5 VDD the injected gates do not fire
+(attempt 6). Once up, en_buf is held by the weak PMOS alone, and it moved by 3 mV at most
+while the ring ran (scratch runs at tt and ss_cold).
+
 ## Impulse offsets fitted over the start-up
 
 With the extracted gates, the impulse ratio read 0.83 at ss_cold and 0.57 at ss_hot. The
@@ -208,6 +291,31 @@ flat part of the curve: the slope was -0.147 at tt, -0.107 at ff_cold, -0.133 at
 and -0.108 at ss_hot (scratch runs of the new bench, `signoff sim ... separation`), so the
 slope row failed at every corner. The bench now drives the gate as described, and its D*
 sits 1.5 % under the ring's T/8 at tt (110.6 ps against 112.3 ps, ring bench at tt).
+
+## Weak driver at the slow corners
+
+The separation bench fired its two driver gates from a 120 ps source pulse through a 2/1 um
+trigger, the drive that the model sweep had already replaced. At the slow corners that
+pulse fired the drivers weakly, their pulses came out wide, and the gate under test read a
+distorted curve. Its D* sat 4.3 to 4.8 % above the ring's T/8 at ss_hot and ss_cold.
+benches/gate_drive.inc now holds the enable chain and the pulse driver (200 ps source
+pulse, 4/2 um trigger) for the separation, model sweep, spread and model injection
+benches. Since the feet ramp, these benches start their pulses at 16 ns, once en_buf is
+fully up.
+
+| Corner | D* before | D* now | T/8 of the ring now | D* against T/8 now |
+|---|---|---|---|---|
+| tt | 115.0 ps | 115.7 ps | 116.2 ps | -0.4 % |
+| ss_hot | 197.2 ps | 186.2 ps | 187.9 ps | -0.9 % |
+| ss_cold | 203.9 ps | 192.1 ps | 194.8 ps | -1.4 % |
+| ff_cold | 74.9 ps | 75.0 ps | 75.3 ps | -0.4 % |
+
+D* now comes from `signoff sim signoff/braidmon.toml separation --corner tt,ss_hot,ss_cold,ff_cold --samples 0`
+on the kept design. T is the nominal ring period of the model bench's ring deck at tt and
+ss_cold (`signoff sim signoff/braidmon.toml model --corner tt,ss_cold`) and the mean of the
+`make matching` samples at ss_hot and ff_cold. The earlier D* is the datasheet's, from the
+old drive. With the new drive S_r at the slow corners reads 585 and 601 ps instead of 418
+and 433 ps, the slope -0.53 to -0.58 and the region margin 1.10 to 1.11.
 
 ## Stable point at the end of the repulsive region (open)
 
