@@ -44,7 +44,7 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each with its share of the cores.
-SIGNOFF_SHARES := braidmon:5 ring_core:2 pulse_gate:1
+SIGNOFF_SHARES := braidmon:5 ring_core:2 pulse_gate:2
 SIGNOFF_LOGS := build/signoff-logs
 
 signoff: build

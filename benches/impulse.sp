@@ -51,19 +51,19 @@ Vone_supply one_supply 0 pwl(0 {vdd} {t_one} {vdd} {t_one+20p} {vdd-dip} {t_one+
 Rone_supply one_supply one_vdd 50
 
 .options method=gear reltol=1e-4 itl1=500 gminsteps=20
-.tran 2p 90n 0 4p uic
+.tran 2p 120n 0 4p uic
 
 .control
 set num_threads=1
 save v(two_s1) v(two_s2) v(two_s3) v(two_s7) v(one_s1) v(one_s2) v(one_s3)
 
 * the same pulse phase in both rings: the dip bottoms halfway between stage 2's input
-* and output edges of the first pulse after 40 ns
+* and output edges of the first pulse after 70 ns, once the feet ramp has ended
 run
 let vh = @vlevel[dc]/2
-meas tran t_two_in when v(two_s1)=$&vh rise=1 from=40n
+meas tran t_two_in when v(two_s1)=$&vh rise=1 from=70n
 meas tran t_two_out when v(two_s2)=$&vh rise=1 from=$&t_two_in
-meas tran t_one_in when v(one_s1)=$&vh rise=1 from=40n
+meas tran t_one_in when v(one_s1)=$&vh rise=1 from=70n
 meas tran t_one_out when v(one_s2)=$&vh rise=1 from=$&t_one_in
 let t_two_hit = (t_two_in + t_two_out)/2 - 20e-12
 let t_one_hit = (t_one_in + t_one_out)/2 - 20e-12

@@ -229,7 +229,9 @@ named.
      - One include, benches/gate_drive.inc, holds the enable chain and the pulse-pair drive
        (200 ps source pulse, 4/2 um trigger) for the separation, model sweep, spread and
        model injection benches.
-     - @@D1
+     - ``separation`` bench: D* 0.4 to 1.4 % under the ring's T/8 at the four corners
+       (doc/notes/ring.md, weak driver at the slow corners), and the ``model`` and
+       ``spread`` benches through the same include.
    * - D2
      - Under mismatch at ss_cold 10 of 30 rings kept one pulse after start-up, and a
        one-pulse ring reads about 60 % of its code with nothing to say so.
@@ -239,7 +241,7 @@ named.
        over a few laps with the injector firing part way up, stage 7 has no output
        capacitor (pulse_gate_tap), and the tap buffer's input is the smallest inverter.
      - Project row ``startup_yield`` (two pulses in every one of 30 samples at ss_cold,
-       @@D2row) and ``make matching`` at the four corners (doc/corners.md, @@D2matching).
+       28 of 30, listed in signoff/pending) and ``make matching`` at the four corners (doc/corners.md, 94 of 100 at ss_cold, 30 of 30 at ss_hot and ff_cold, 300 of 300 at tt).
        Eight attempts are recorded in doc/notes/ring.md.
    * - D3
      - s7 carried the tap buffer input (3.2 fF) and the longest route of the core, no deck
@@ -261,14 +263,15 @@ named.
      - Replaced by ``startup_slope``, the chord of the delay-separation curve from the
        first-lap separation D0 + 3 D∞ to the stable point, at least -1, since a spacing
        error passes a gate with a gain of 1 + 2 x chord. Taken in the ring for each
-       recorded sample at ss_cold, the chord at the injected stages was -1.19 to -1.57
-       in every failing sample and -0.79 to -1.19 in the passing ones.
-     - Project row ``startup_slope`` (@@D4) and the yield row of D2.
+       recorded sample at ss_cold, the chord at the worse injected stage was -1.19 to
+       -1.57 in every failing sample and -0.95 to -1.19 in the passing ones, so -1 is a
+       conservative limit.
+     - Project row ``startup_slope`` (-0.79 to -0.87 at the four corners in `signoff sim signoff/braidmon.toml separation`) and the yield row of D2.
    * - D5
      - CI took 48 min 48 s on 8 cores, the configurations ran one after another, and the
        enable bench ran 212 ns at four corners in two configurations.
      - minor
-     - ``make signoff`` runs the three configurations side by side with 5, 2 and 1 jobs,
+     - ``make signoff`` runs the three configurations side by side with 5, 2 and 2 jobs,
        and the enable bench's on-times are 26 ns, enough for the 20 ns settling limit and
        its spacing window.
      - CI time (@@D5), listed in signoff/pending while it is over 35 minutes.
@@ -279,4 +282,4 @@ named.
      - The capture bench delays one pulse of the settled ring by a switched load on s7
        during one passage and finds the largest displacement from which the ring returns
        to two pulses half a ring apart.
-     - ``make capture`` (capture/capture.toml), datasheet section on start-up (@@D6).
+     - ``make capture`` (capture/capture.toml), datasheet section on start-up (84, 128, 112 and 55 ps at tt, ss_hot, ss_cold and ff_cold).

@@ -133,7 +133,7 @@ listed in `signoff/pending`, which `make check` prints at the end.
 | Path | Contents |
 |---|---|
 | cells/ | hand-written SPICE, one block a file |
-| layout/ | the klayout.db script that draws pulse_gate and ring_core, and its plot |
+| layout/ | the klayout.db script that draws pulse_gate, pulse_gate_tap and ring_core, and its plot |
 | rtl/ | counter RTL, its d_cosim wrapper and synthesis script |
 | model/ | the real-number ring model in SystemVerilog, read by the model, spread and logic benches |
 | flow/ | the counter's ORFS configuration, constraints and the script of the flow bench |

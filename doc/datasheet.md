@@ -119,19 +119,20 @@ The table gives the capture range and, for each direction, the largest shift tha
 captured and the smallest that lost a pulse, as fractions of T. The true edge lies between
 the two, so the range given is the captured end. The figures come from
 `signoff sim capture/capture.toml capture --corner tt,ss_hot,ss_cold,ff_cold -j 2`, which
-is what `make capture` runs, at commit 71883e2.
+is what `make capture` runs, on the tree of commit 3265fa6.
 
 | Corner | Ring period T | Capture range | Fraction of T | Late shift, captured / lost | Early shift, captured / lost |
 |---|---|---|---|---|---|
-| tt | 0.934 ns | 70 ps | 0.075 | 0.075 / 0.084 | 0.092 / 0.100 |
-| ss_hot | 1.512 ns | 106 ps | 0.070 | 0.070 / 0.079 | 0.080 / 0.088 |
-| ss_cold | 1.574 ns | 46 ps | 0.029 | 0.029 / 0.039 | 0.031 / 0.040 |
-| ff_cold | 0.605 ns | 55 ps | 0.091 | 0.091 / 0.098 | 0.098 / 0.105 |
+| tt | 0.929 ns | 84 ps | 0.090 | 0.090 / 0.100 | 0.099 / 0.108 |
+| ss_hot | 1.504 ns | 128 ps | 0.085 | 0.085 / 0.095 | 0.095 / 0.105 |
+| ss_cold | 1.558 ns | 112 ps | 0.072 | 0.072 / 0.082 | 0.072 / 0.083 |
+| ff_cold | 0.602 ns | 55 ps | 0.092 | 0.092 / 0.100 | 0.108 / 0.117 |
 
-The early side holds at least as much as the late side at every corner (0.017 T more at
-tt), so the range is set by late shifts. At ss_cold the ring returns only from shifts below
-0.04 T, less than half the fraction of the other corners, and that is also the corner at
-@@CAPTURE_TAIL
+The early side holds at least as much as the late side at every corner, so the range is
+set by late shifts. A ring that starts with its pair 3/8 of a ring apart (0.125 T off)
+lies outside the range at every corner. The ring core before the feet ramp and the stage 7
+change, which carried the tap buffer's 1.5 um input on s7, gave 70, 106, 46 and 55 ps (at
+commit 71883e2 with the route switched in after start-up).
 
 ## Code against process
 

@@ -191,6 +191,26 @@ were 16 ns long and counted pulses from 11 ns, in scratch folders that were not 
   how fast it runs, so the rejection edge of the injected stage moves with their
   threshold and length mismatch.
 
+### A start-up criterion from the separation curve
+
+The first-lap margin (D0 + 3 D∞ over S_r) read 1.58 to 1.61 at ss_cold, where the rings
+lose pulses, so it did not guard start-up. Its replacement, startup_slope, is the chord of
+the delay-separation curve from the first-lap separation S_1 = D0 + 3 D∞ to the stable
+point, (D(S_1) - D*) / (S_1 - S*). A spacing error e at a gate leaves it as e (1 + 2 m) for
+a local slope m, so the error shrinks only while m lies between -1 and 0. The chord carries
+that rule from the stable point out to the first lap.
+
+The same chord was taken in the ring for each sample of the old design's ss_cold run,
+from the injected stage's first gap and delay to the settled gap and delay of the
+two-pulse ring (the nominal one for the samples that lost a pulse). At the worse of the
+two injected stages it read -1.19 to -1.57 in all ten failing samples and -0.95 to -1.19
+in the twenty passing ones, 16 of which lay between -1 and -1.19. The chord tells the two
+groups apart at about -1.2, with one sample at -1.19 on either side. The limit of -1 from
+the gain argument is therefore conservative: no sample with a chord shallower than -1 lost
+a pulse, but most of the samples that started were steeper than that. The separation bench reads -0.79 to -0.87 at the four corners on the
+nominal gate, and mismatch at ss_cold moves single stages past -1, which the yield row
+startup_yield measures directly.
+
 ### Attempts on the ring
 
 These continue the numbering above. Unless named, the runs were scratch ngspice runs of the
@@ -248,6 +268,12 @@ was replaced by feet_at_injection, which holds the feet between 0.6 and 0.9 VDD 
 injector pulse reaches half swing. Below about 0.5 VDD the injected gates do not fire
 (attempt 6). Once up, en_buf is held by the weak PMOS alone, and it moved by 3 mV at most
 while the ring ran (scratch runs at tt and ss_cold).
+
+Two benches had to follow. The gate benches (benches/gate_drive.inc) start their pulses at
+16 ns instead of 2.5 ns, once en_buf is fully up. The model's noise deck found no
+operating point for its transient with the weak buffer in place ("timestep too small" at
+tt, in `signoff sim signoff/braidmon.toml model`), and it ran with en_buf from a source, so
+that deck now drives the feet directly.
 
 ## Impulse offsets fitted over the start-up
 
