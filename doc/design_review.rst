@@ -274,7 +274,7 @@ named.
      - ``make signoff`` runs the three configurations side by side with 5, 2 and 2 jobs,
        and the enable bench's on-times are 26 ns, enough for the 20 ns settling limit and
        its spacing window.
-     - CI time (@@D5), listed in signoff/pending while it is over 35 minutes.
+     - CI time (60 min 24 s for commit 6df103d), listed in signoff/pending while it is over 35 minutes.
    * - D6
      - A ring started with its pair 3/8 of a ring apart kept one pulse at every corner, and
        no figure stated the capture range.

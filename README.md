@@ -21,53 +21,64 @@ over 16 or 256 periods of a 100 MHz reference. The count is an untrimmed process
 ## Results
 
 Every figure below comes from `signoff run signoff/braidmon.toml` inside `bash .ci/run`
-on a clean clone of commit 1f912c3. The commits after it rename bench instances and add
-documents, and the model and macro benches at tt gave the same figures to the last digit
-after the renames. The CI run of commit 806c984, which adds device comments and notes,
-gave the same figures row for row. The ring core and the pulse gate are simulated as extracted from their
-layout, the tap buffer, prescaler and bench circuits as schematics, and the counter is
-co-simulated in Icarus. The worst value over the four corners is given with its corner:
-tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V,
--40 C). The figures at each corner are in the datasheet.
+on a clean clone of commit 6df103d. The ring core and the pulse gates are simulated as
+extracted from their layout, the tap buffer, prescaler and bench circuits as schematics,
+and the counter is co-simulated in Icarus. The worst value over the four corners is given
+with its corner: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and
+ff_cold (1.32 V, -40 C). The figures at each corner are in the datasheet.
 
 | Row | Limit | Result | At | Status |
 |---|---|---|---|---|
-| code_error_typical | at most 1 count | 0.53 (code 22, 0.931 ns period) | tt | met |
-| code_error | at most 1 count | 0.79 | ss_cold | met |
-| counter_clock | at most 250 MHz | 207 | ff_cold | met |
-| supply_current | at most 3 mA | 2.47 (ring 2.28, counter 0.20) | tt | met |
-| spacing after every enable | 0.42 to 0.58 | 0.49995 to 0.50009 | all | met |
-| spacing_tight (stretch) | 0.45 to 0.55 | 0.49995 to 0.50009 | all | met |
+| code_error_typical | at most 1 count | 0.52 (code 21, 0.930 ns period) | tt | met |
+| code_error | at most 1 count | 0.69 | ss_hot | met |
+| counter_clock | at most 250 MHz | 208 | ff_cold | met |
+| supply_current | at most 3 mA | 2.48 (ring 2.27, counter 0.21) | tt | met |
+| spacing after every enable | 0.42 to 0.58 | 0.49993 to 0.50005 | all | met |
+| spacing_tight (stretch) | 0.45 to 0.55 | 0.49993 to 0.50005 | all | met |
 | startup_pulses | exactly 2 | 2 after every enable | all | met |
-| startup_settle | at most 20 ns | 3.53 | ss_cold | met |
-| slope at the stable point | -1.0 to -0.15 | -0.48 to -0.57 | ss_hot, tt | met |
-| period_sigma, 30 seeds | at most 1.2 % | 0.29 % | tt | met |
-| matching_spacing, 30 seeds | 0.40 to 0.60 | 0.49998 to 0.50002 | tt | met |
-| process_ratio at 1.2 V, 27 C | at least 1.2 | 1.60 (1.177 / 0.734 ns) | ss, ff | met |
-| impulse_ratio | at most 0.7 | 0.57 | ss_cold | met |
-| model_agreement | at most 3 % | 1.61 % | ss_cold | met |
-| code_spread, 30 seeds | at most 1.2 % | 0.44 % (code 347, sigma 1.5) | tt | met |
-| random_walk_ratio (stretch, an estimate) | at most 0.6 | 0.61 (0.45 to 0.60 elsewhere) | tt | missed, gates nothing |
-| logic_failures | 0 | 0 of 407 cases | RTL | met |
+| startup_settle | at most 20 ns | 9.09 | ss_hot | met |
+| slope at the stable point | -1.0 to -0.15 | -0.53 to -0.58 | ss_hot, tt | met |
+| period_sigma, 30 seeds | at most 1.2 % | 0.34 % | tt | met |
+| matching_spacing, 30 seeds | 0.40 to 0.60 | 0.49999 to 0.50001 | tt | met |
+| process_ratio at 1.2 V, 27 C | at least 1.2 | 1.60 (1.175 / 0.732 ns) | ss, ff | met |
+| impulse_ratio | at most 0.7 | 0.51 (0.31 tt, 0.45 ss_hot) | ss_cold | met at three corners, not measured at ff_cold, listed |
+| model_agreement | at most 3 % | 1.35 % | ss_cold | met |
+| code_spread, 30 seeds | at most 1.2 % | 0.38 % (code 345.3, sigma 1.3) | tt | met |
+| random_walk_ratio (stretch, an estimate) | at most 0.6 | 0.598 (0.43 to 0.57 elsewhere) | tt | met |
+| logic_failures | 0 | 0 | RTL | met |
 | reset_unknowns | 0 | 0 | RTL | met |
 | route_violations | 0 | 0 | flow | met |
 | setup slack, slow and fast Liberty | at least 0 | 1.928 and 3.026 ns | flow | met |
 | hold slack, slow and fast Liberty | at least 0 | 0.223 and 0.065 ns | flow | met |
-| spacing_decay (project row) | at most 0.1 | 0.088 | ff_cold | met |
-| first_lap_margin (project row) | at least 1.2 | 1.08 | tt | unmet, out of reach, listed |
-| region_margin (project row) | at least 1.25 | 1.08 | ss_hot | unmet, out of reach, listed |
-| injector_lead (project row) | at least 3 edge times | 4.22 | ff_cold | met |
+| spacing_decay (project row) | at most 0.1 | 0.083 | tt | met at three corners, not measured at ff_cold, listed |
+| startup_slope (project row) | at least -1 | -0.87 (-0.79 to -0.86 elsewhere) | tt | met |
+| startup_yield (project row), 30 seeds | 2 pulses in every sample | 28 of 30 (13 and 17 keep one) | ss_cold | unmet, listed |
+| region_margin (project row) | at least 1.25 | 1.10 | ff_cold | unmet, out of reach, listed |
+| feet_at_injection (project row) | 0.6 to 0.9 of vdd | 0.61 to 0.77 | ff_cold, ss_cold | met |
 | prescaler_ratio (project row) | exactly 16 | 16 | all | met |
-| prescaler_low_phase (project row) | at least 1.2 | 2.56 | ff_cold | met |
+| prescaler_low_phase (project row) | at least 1.2 | 1.74 | ff_cold | met |
 
-The two start-up margins are unmet at the corners shown and carry the records of three
-attempts each (doc/notes/attempts), which is why they may stand. The ring without mismatch starts
-with two pulses after every enable at every corner. The four planted faults are caught:
-the prescaler output on stage 3 by prescaler_ratio (8), a counting window one cycle long by
-logic_failures (233), a narrow injection device by model_agreement (5.03 % at tt), and a
-via left out of the lag resistor by LVS of pulse_gate. The matching row rests on the 30
-fixed seeds above. A 300-sample run at tt, 30 samples at ss_cold and the crossings are
-recorded in doc/corners.md, and their open items are in signoff/pending.
+The ring core now brings the gates' feet up over a few laps, and the injector fires part
+way up, so the first laps run slow and the pulses close onto half a ring from the long side.
+Stage 7 has no output capacitor and the tap buffer's input is the kit's smallest inverter,
+so s7 carries about what the other ring nodes do. Without mismatch the ring starts with two
+pulses after every enable at every corner. Under mismatch (`make matching`, doc/corners.md)
+all 300 samples at tt and all 30 at ss_hot and ff_cold keep two pulses, and at ss_cold 94
+of 100 do (20 of 30 before these changes). The start-up work and its eight attempts are in
+doc/notes/ring.md.
+
+Three planted faults are caught: the prescaler output on stage 3 by prescaler_ratio, a
+counting window one cycle long by logic_failures, and a via left out of the lag resistor by
+LVS of pulse_gate. The fourth, an injection device drawn 0.7 um wide, now stops the
+injected gates from firing on the feet ramp at three corners, so the model bench ends with
+an error instead of a failing model_agreement, and the fault stands in signoff/pending.
+The impulse rows are not measured at ff_cold, where the extractor's check of its fit
+window sits at the simulator's noise floor (signoff/pending). The region margin and the
+ss_cold yield are unmet with their attempts recorded. The capture range of the settled
+ring is in the datasheet (`make capture`).
+
+The CPU times below are from `make -j4 bench-times` at commit 5ecdaee, before the feet
+ramp, which moved the gate benches' pulses to 16 ns and the impulse bench to 120 ns.
 
 | Bench | What it runs | CPU time at tt |
 |---|---|---|
@@ -82,9 +93,8 @@ recorded in doc/corners.md, and their open items are in signoff/pending.
 | flow | the counter through ORFS and OpenSTA at two corners | 1.4 min |
 | logic | 407 cases of the counter around the model, and the reset test | 1.0 min |
 
-These are the user and system times of `make -j4 bench-times` at commit 5ecdaee (the
-flow with the fix of its script that is committed next), one ngspice thread a bench, with
-the sampled benches run once.
+These are the user and system times of `make -j4 bench-times` at commit 5ecdaee, one
+ngspice thread a bench, with the sampled benches run once.
 
 ## Layout
 
@@ -118,10 +128,11 @@ Build everything and pass the tests and the sign-off (this is what CI runs):
 
     make check
 
-On 8 cores the CI runs of commits 1f912c3 and 806c984 took 44 and 50 minutes of wall time. Most of it went to
-the rows of signoff/braidmon.toml (25 minutes), its planted faults (5 minutes) and the
-spacing row of signoff/ring_core.toml (10 minutes), which runs the enable bench on the
-extracted core at the four corners once more.
+On 8 cores the CI run of commit 6df103d took 60 min 24 s of wall time, with the three
+configurations side by side (5, 2 and 2 jobs). Most of it went to the rows of
+signoff/braidmon.toml (51 minutes, among them 30 ring samples at ss_cold for the yield
+row) and its planted faults. The time stays in signoff/pending until it is under 35
+minutes.
 
 The sign-off is `signoff`, a tool this project needs on the PATH. It judges every row
 of the specification at every corner and prints a verdict as its last line. Only

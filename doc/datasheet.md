@@ -55,36 +55,40 @@ a period and the prescaler divides by 16.
 
 ## Characteristics
 
-The ring core and the pulse gate are simulated as extracted from their layout, the tap
+The ring core and the pulse gates are simulated as extracted from their layout, the tap
 buffer, prescaler and enable cell as schematics, and the counter is co-simulated in Icarus.
-The rows from the separation, impulse and macro benches come from `make plots` at commit
-5ecdaee, the model rows from `signoff sim signoff/braidmon.toml model` at each corner at
-commit 5ecdaee. The CI runs of commits 1f912c3 and 806c984 (`bash .ci/run` on a clean
-clone) gave the same figures for every row that they judge. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
--40 C) and ff_cold (1.32 V, -40 C).
+Every figure comes from `signoff run signoff/braidmon.toml` in the CI run of commit
+6df103d (`bash .ci/run` on a clean clone). The corners are tt (1.2 V, 27 C), ss_hot
+(1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|
-| Ring period | 0.931 | 1.506 | 1.563 | 0.602 | ns | macro, extracted ring |
-| Counter clock | 134 | 83 | 80 | 207 | MHz | macro, extracted ring |
-| Code, 16-cycle window | 22 | 13 | 12 | 33 | counts | macro, extracted ring |
-| Code error against the period | 0.53 | 0.28 | 0.79 | 0.20 | counts | macro, extracted ring |
-| Supply current with the ring enabled | 2.47 | 1.44 | 1.42 | 4.18 | mA | macro, extracted ring and report_power |
-| Isolated gate delay D∞ | 93.8 | 169.9 | 176.4 | 62.2 | ps | separation, extracted gate |
-| Stable delay D* | 115.0 | 197.2 | 203.9 | 74.9 | ps | separation, extracted gate |
-| Output pulse width | 232 | 379 | 378 | 154 | ps | separation, extracted gate |
-| Slope at the stable point | -0.57 | -0.48 | -0.51 | -0.56 | | separation, extracted gate |
-| Rejection edge S_r | 356 | 418 | 433 | 227 | ps | separation, extracted gate |
-| First-lap margin (D0 + 3 D∞) / S_r | 1.08 | 1.62 | 1.61 | 1.12 | | separation, extracted gate |
-| Region margin S_2 / S* | 1.10 | 1.08 | 1.08 | 1.10 | | separation, extracted gate |
-| Impulse ratio, two-pulse over one-pulse ring | 0.23 | 0.36 | 0.57 | 0.25 | | impulse, extracted gates |
-| Spacing decay three laps after the impulse | 0.084 | 0.067 | 0.069 | 0.088 | | impulse, extracted gates |
-| Model period against the ring | 0.27 | 0.96 | 1.61 | 0.10 | % | model, tables of the extracted gate |
-| Code, 256-cycle window | 345 | 214 | 209 | 531 | counts | model |
-| Random-walk ratio, an estimate | 0.61 | 0.54 | 0.45 | 0.60 | | model with .noise jitter |
+| Ring period | 0.930 | 1.502 | 1.558 | 0.601 | ns | macro, extracted ring |
+| Counter clock | 134 | 83 | 80 | 208 | MHz | macro, extracted ring |
+| Code, 16-cycle window | 21 | 14 | 13 | 33 | counts | macro, extracted ring |
+| Code error against the period | 0.52 | 0.69 | 0.16 | 0.26 | counts | macro, extracted ring |
+| Supply current with the ring enabled | 2.48 | 1.43 | 1.42 | 4.17 | mA | macro, extracted ring and report_power |
+| Isolated gate delay D∞ | 94.1 | 154.1 | 158.6 | 62.2 | ps | separation, extracted gate |
+| Stable delay D* | 115.7 | 186.2 | 192.0 | 75.0 | ps | separation, extracted gate |
+| Output pulse width | 233 | 363 | 361 | 154 | ps | separation, extracted gate |
+| Slope at the stable point | -0.58 | -0.53 | -0.56 | -0.57 | | separation, extracted gate |
+| Rejection edge S_r | 357 | 585 | 601 | 227 | ps | separation, extracted gate |
+| Start-up chord from D0 + 3 D∞ to the stable point | -0.87 | -0.79 | -0.79 | -0.86 | | separation, extracted gate |
+| Region margin S_2 / S* | 1.10 | 1.10 | 1.11 | 1.10 | | separation, extracted gate |
+| Feet at the injector pulse | 0.64 | 0.67 | 0.77 | 0.61 | of vdd | enable, extracted ring |
+| Settling after enable, worst of six | 5.6 | 9.1 | 7.7 | 3.8 | ns | enable, extracted ring |
+| Impulse ratio, two-pulse over one-pulse ring | 0.31 | 0.45 | 0.51 | not measured | | impulse, extracted gates |
+| Spacing decay three laps after the impulse | 0.083 | 0.034 | 0.054 | not measured | | impulse, extracted gates |
+| Model period against the ring | 0.22 | 0.75 | 1.35 | 0.01 | % | model, tables of the extracted gate |
+| Code, 256-cycle window | 345 | 215 | 208 | 532 | counts | model |
+| Random-walk ratio, an estimate | 0.60 | 0.54 | 0.43 | 0.57 | | model with .noise jitter |
 
-The specification states the supply current at tt only, where it is 2.47 mA against at
-most 3 mA. At ff_cold the macro draws 4.18 mA.
+At ff_cold the impulse rows are not measured: the 300 mV dip moves the one-pulse ring by
+only 0.065 ps there, and the extractor's check that its fit window has settled sits at the
+simulator's noise floor (signoff/pending).
+
+The specification states the supply current at tt only, where it is 2.48 mA against at
+most 3 mA. At ff_cold the macro draws 4.17 mA.
 
 ## Capture range
 
@@ -143,19 +147,20 @@ with T in ns.
 
 | Case | Ring period | Code, 256 cycles | Source |
 |---|---|---|---|
-| ff devices, 1.2 V, 27 C | 0.734 ns | 436 | ring bench, extracted ring, CI run of 1f912c3 |
-| ss devices, 1.2 V, 27 C | 1.177 ns | 272 | ring bench, extracted ring, CI run of 1f912c3 |
-| tt, 30 mismatch samples | | 347.2, sigma 1.53 (0.44 %) | spread bench at commit 5ecdaee |
+| ff devices, 1.2 V, 27 C | 0.732 ns | 437 | ring bench, extracted ring, CI run of 6df103d |
+| ss devices, 1.2 V, 27 C | 1.175 ns | 272 | ring bench, extracted ring, CI run of 6df103d |
+| tt, 30 mismatch samples | | 345.3, sigma 1.31 (0.38 %) | spread bench, CI run of 6df103d |
 
 The process alone (ss against ff at 1.2 V and 27 C) moves the period by a factor of 1.60
 and the code by some 160 counts. Mismatch between instances on one die spreads the code by
-1.5 counts (one sigma), so a process step of a few percent shows well above the spread. The
+1.3 counts (one sigma), so a process step of a few percent shows well above the spread. The
 256-cycle codes of the ring periods above are worked out from 320 / T, and the sampled code
 comes from the model fed with the per-gate tables of each sample. The model code at tt
-(345) sits two counts under the mean of the samples, whose tables come from the spread
-bench's own drivers and four-point grid rather than from the model bench's sweep. Over 300
-mismatch samples of the extracted ring at tt (`make matching`) the period spreads by
-0.379 % (95 % interval 0.351 to 0.412 %).
+(345) matches the mean of the samples. Over 300
+mismatch samples of the extracted ring at tt (`make matching` on the kept design) the
+period spreads by 0.382 % (95 % interval 0.354 to 0.415 %), and all 300 keep two pulses. At
+ss_cold 94 of 100 samples keep two pulses after start-up and 6 run on with one, whose code
+would read about 60 % of the right one (doc/corners.md).
 
 ## Supply current
 
@@ -168,9 +173,9 @@ temperature (typ at 1.2 V for tt, slow at 1.08 V and 125 C for both ss corners, 
 
 | Part | tt | ss_hot | ss_cold | ff_cold | Unit |
 |---|---|---|---|---|---|
-| Ring core, tap buffer and prescaler | 2.28 | 1.28 | 1.26 | 3.92 | mA |
-| Counter, report_power | 0.20 | 0.16 | 0.15 | 0.27 | mA |
-| Total, macro.idd_ma | 2.47 | 1.44 | 1.42 | 4.18 | mA |
+| Ring core, tap buffer and prescaler | 2.27 | 1.27 | 1.26 | 3.91 | mA |
+| Counter, report_power | 0.21 | 0.16 | 0.16 | 0.26 | mA |
+| Total, macro.idd_ma | 2.48 | 1.43 | 1.42 | 4.17 | mA |
 
 Most of the current is the ring's own switching, eight gates each firing twice a period
 into their output load and the next input. It scales with frequency and the square of the
@@ -182,7 +187,8 @@ while ring_en is high, for 31 or 271 reference cycles a conversion.
 | Block | Size | Area | Source |
 |---|---|---|---|
 | pulse_gate | 15.30 x 11.25 um | 172 um2 | drawn |
-| ring_core (eight gates, injector, enable buffer) | 65.00 x 29.84 um | 1940 um2 | drawn |
+| pulse_gate_tap (stage 7, no output MIM) | 15.30 x 11.25 um | 172 um2 | drawn |
+| ring_core (seven pulse_gate, one pulse_gate_tap, injector, enable buffer) | 65.00 x 29.84 um | 1940 um2 | drawn |
 | counter | 241 cells | 5028 um2 of cells in a 22418 um2 block | flow bench at commit 5ecdaee, 40 % utilisation |
 | tap buffer and prescaler | 42 transistors | | not drawn |
 
@@ -192,7 +198,10 @@ the hold buffers, and can shrink when the macro is floorplanned.
 ## Plots
 
 The plots are made by `make plots` (doc/plots/make_plots.py) from the separation, impulse
-and macro benches at the four corners, and the layout plot by `make layout-plot`.
+and macro benches at the four corners, and the layout plot by `make layout-plot`. The three
+curve plots come from the `make plots` run at commit 5ecdaee, on the design before the feet
+ramp, the stage 7 change and the shared gate drive, and have not been remade. The layout
+plot shows the kept design.
 
 ![Delay against separation](plots/separation.png)
 
