@@ -275,6 +275,25 @@ operating point for its transient with the weak buffer in place ("timestep too s
 tt, in `signoff sim signoff/braidmon.toml model`), and it ran with en_buf from a source, so
 that deck now drives the feet directly.
 
+The impulse bench fitted each ring's phase between 20 and 39.9 ns. In the first CI run with
+the feet ramp (commit 4c6af58) the extractor found the rings still settling there at
+ss_hot, ss_cold and ff_cold, with the two halves of the window 2.2, 0.33 and 0.023 ps
+apart. The bench now fits 50 to 69.9 ns and runs 120 ns, which settles ss_hot and ss_cold
+(impulse ratio 0.45 and 0.51 in the CI run of 6df103d). At ff_cold the halves stay
+0.023 ps apart while the lap periods of both rings are flat to 0.001 ps from 20 ns on, and
+the one-pulse offset is only 0.065 ps there, so the check sits at the simulator's noise
+floor. A scratch run with the largest time step halved read 0.001 ps against an offset of
+0.009 ps, so the figure itself moves with the time step. The two impulse rows are listed
+at ff_cold in signoff/pending.
+
+The planted fault injection_device_narrow (MNINJ drawn 0.7 um instead of 1.27 um) was
+caught by model_agreement before the ramp. With the ramp, the narrow device no longer fires
+the injected gate while the feet are still rising at tt, ss_hot and ss_cold, so the model
+bench's injection deck finds no d0 and the bench stops with an error, which the fault
+check does not count as the row going from pass to fail. The ring with this slip would not
+start at all. Measuring d0 at full feet, as the gate tables are, is the change still to
+make, and the fault is listed in signoff/pending.
+
 ## Impulse offsets fitted over the start-up
 
 With the extracted gates, the impulse ratio read 0.83 at ss_cold and 0.57 at ss_hot. The
