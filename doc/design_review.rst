@@ -5,8 +5,9 @@ The findings below came from two readings of the plan against the specification,
 reading and calculation, without circuit simulation. The table keeps every finding
 that held, with the fix taken and the bench, test or run that covers it. R1 to R13 are from
 the first reading, S1 and S2 from the second, C1 to C7 from a reading of the first cut's
-netlists, benches and records with the benches rerun, and D1 to D6 from a reading of the
-drawn ring's start-up and sign-off records. Figures quoted here come from
+netlists, benches and records with the benches rerun, D1 to D6 from a reading of the
+drawn ring's start-up and sign-off records, and D7 from runs of the impulse bench with the
+dip moved and lengthened. Figures quoted here come from
 ``signoff run signoff/braidmon.toml`` in the CI run of commit 1f912c3 unless another run is
 named.
 
@@ -283,3 +284,9 @@ named.
        during one passage and finds the largest displacement from which the ring returns
        to two pulses half a ring apart.
      - ``make capture`` (capture/capture.toml), datasheet section on start-up (84, 128, 112 and 55 ps at tt, ss_hot, ss_cold and ff_cold).
+   * - D7
+     - The impulse bottoms where stage 2 barely responds; ff_cold forms no ratio.
+     - minor
+     - Datasheet names impulse and timing, with ratios at other timings and lengths
+       (0.701 at ff_cold).
+     - Scratch impulse runs at 8b09c01; signoff/pending.

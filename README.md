@@ -41,7 +41,7 @@ ff_cold (1.32 V, -40 C). The figures at each corner are in the datasheet.
 | period_sigma, 30 seeds | at most 1.2 % | 0.34 % | tt | met |
 | matching_spacing, 30 seeds | 0.40 to 0.60 | 0.49999 to 0.50001 | tt | met |
 | process_ratio at 1.2 V, 27 C | at least 1.2 | 1.60 (1.175 / 0.732 ns) | ss, ff | met |
-| impulse_ratio | at most 0.7 | 0.51 (0.31 tt, 0.45 ss_hot) | ss_cold | met at three corners, not measured at ff_cold, listed |
+| impulse_ratio | at most 0.7 | 0.51 (0.31 tt, 0.45 ss_hot), at the datasheet's impulse and timing | ss_cold | met at three corners, not measured at ff_cold, listed |
 | model_agreement | at most 3 % | 1.35 % | ss_cold | met |
 | code_spread, 30 seeds | at most 1.2 % | 0.38 % (code 345.3, sigma 1.3) | tt | met |
 | random_walk_ratio (stretch, an estimate) | at most 0.6 | 0.598 (0.43 to 0.57 elsewhere) | tt | met |
@@ -50,7 +50,7 @@ ff_cold (1.32 V, -40 C). The figures at each corner are in the datasheet.
 | route_violations | 0 | 0 | flow | met |
 | setup slack, slow and fast Liberty | at least 0 | 1.928 and 3.026 ns | flow | met |
 | hold slack, slow and fast Liberty | at least 0 | 0.223 and 0.065 ns | flow | met |
-| spacing_decay (project row) | at most 0.1 | 0.083 | tt | met at three corners, not measured at ff_cold, listed |
+| spacing_decay (project row) | at most 0.1 | 0.083, at the datasheet's impulse and timing | tt | met at three corners, not measured at ff_cold, listed |
 | startup_slope (project row) | at least -1 | -0.87 (-0.79 to -0.86 elsewhere) | tt | met |
 | startup_yield (project row), 30 seeds | 2 pulses in every sample | 28 of 30 (13 and 17 keep one) | ss_cold | unmet, listed |
 | region_margin (project row) | at least 1.25 | 1.10 | ff_cold | unmet, out of reach, listed |
@@ -72,10 +72,13 @@ counting window one cycle long by logic_failures, and a via left out of the lag 
 LVS of pulse_gate. The fourth, an injection device drawn 0.7 um wide, now stops the
 injected gates from firing on the feet ramp at three corners, so the model bench ends with
 an error instead of a failing model_agreement, and the fault stands in signoff/pending.
-The impulse rows are not measured at ff_cold, where the extractor's check of its fit
-window sits at the simulator's noise floor (signoff/pending). The region margin and the
-ss_cold yield are unmet with their attempts recorded. The capture range of the settled
-ring is in the datasheet (`make capture`).
+The impulse rows are not measured at ff_cold: there the sign-off dip falls where stage 2's
+delay barely responds, the one-pulse ring moves by only 0.065 ps, and no ratio can be
+formed (signoff/pending). In scratch runs, the same dip started at stage 2's input edge
+gave 0.701 at ff_cold, and held for one stage delay it gave 0.67 to 0.68 at tt, ss_hot and
+ff_cold and took a pulse out of the two-pulse ring at ss_cold (datasheet). The region
+margin and the ss_cold yield are unmet with their attempts recorded. The capture range of
+the settled ring is in the datasheet (`make capture`).
 
 The CPU times below are from `make -j4 bench-times` at commit 5ecdaee, before the feet
 ramp, which moved the gate benches' pulses to 16 ns and the impulse bench to 120 ns.

@@ -83,9 +83,39 @@ Every figure comes from `signoff run signoff/braidmon.toml` in the CI run of com
 | Code, 256-cycle window | 345 | 215 | 208 | 532 | counts | model |
 | Random-walk ratio, an estimate | 0.60 | 0.54 | 0.43 | 0.57 | | model with .noise jitter |
 
-At ff_cold the impulse rows are not measured: the 300 mV dip moves the one-pulse ring by
-only 0.065 ps there, and the extractor's check that its fit window has settled sits at the
-simulator's noise floor (signoff/pending).
+The impulse rows hold for one impulse, the same in both rings: a 300 mV dip of 20 ps fall
+and 20 ps rise, from a source through 50 ohm into stage 2's supply, bottoming midway
+between stage 2's input and output edges of the first pulse after 70 ns. At that point of
+the cycle stage 2's delay responds little to the dip. The same dip started at stage 2's
+input edge, or held there for a stage delay, moves both rings further and gives a higher
+ratio, as the table below shows. Its first row is the sign-off figure from the CI run of
+6df103d. The rest come from scratch runs of the impulse bench at commit 8b09c01 (`signoff
+sim signoff/braidmon.toml impulse --corner CORNER`, one corner a run, on a copy of the bench
+with the dip's start, length or source resistance edited). The unedited bench in the same
+scratch runs read the first row again, 0.31, 0.45 and 0.51, and at ff_cold the same
+0.065 ps offset and failed settling check. The held dip lasts one stage delay, stage 2's
+input to output edge: 125, 196, 208 and 82 ps at tt, ss_hot, ss_cold and ff_cold.
+
+| 300 mV dip into stage 2's supply | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Bottoming midway, 50 ohm (sign-off): ratio | 0.31 | 0.45 | 0.51 | not formed |
+| the same, one-pulse ring's offset | 0.34 ps | 0.64 ps | 2.7 ps | 0.065 ps |
+| Starting at stage 2's input edge, 50 ohm: ratio | 0.56 | 0.55 | 0.53 | 0.701 |
+| the same, one-pulse ring's offset | 2.5 ps | 2.8 ps | 4.7 ps | 0.86 ps |
+| Starting there, held one stage delay, 50 ohm: ratio | 0.68 | 0.68 | a pulse lost | 0.67 |
+| Starting there, held one stage delay, 10 ohm: ratio | 0.64 | 0.65 | not run | 0.64 |
+
+At ff_cold the dip started at stage 2's input edge gives 0.701, just over the
+specification's 0.7. At ss_cold the held dip through 50 ohm leaves the two-pulse ring
+running with one pulse. Through 10 ohm the held dip gives a spacing decay of 0.107 at
+ss_hot and 0.104 at ff_cold, over the project's 0.1 (0.098 at tt); the other runs that
+form a figure meet it.
+
+At ff_cold the impulse rows are not measured. The sign-off dip falls where stage 2's delay
+barely responds there, so the one-pulse ring moves by only 0.065 ps, and the extractor's
+check that its fit window has settled, which allows a tenth of that offset, fails with the
+window's two halves 0.023 ps apart. No ratio can be formed, and the rows stay listed in
+signoff/pending.
 
 The specification states the supply current at tt only, where it is 2.48 mA against at
 most 3 mA. At ff_cold the macro draws 4.17 mA.
@@ -212,7 +242,7 @@ flatten, which is why region_margin stays under its 1.25.
 
 ![Impulse response](plots/impulse.png)
 
-A 300 mV dip on stage 2's supply moves the one-pulse ring's phase for good. In the
+The sign-off impulse on stage 2's supply moves the one-pulse ring's phase for good. In the
 two-pulse ring the pulse that was hit falls behind the other, the repulsion closes the gap
 within a few laps, and both settle at a common offset well below the one-pulse ring's.
 

@@ -280,11 +280,15 @@ the feet ramp (commit 4c6af58) the extractor found the rings still settling ther
 ss_hot, ss_cold and ff_cold, with the two halves of the window 2.2, 0.33 and 0.023 ps
 apart. The bench now fits 50 to 69.9 ns and runs 120 ns, which settles ss_hot and ss_cold
 (impulse ratio 0.45 and 0.51 in the CI run of 6df103d). At ff_cold the halves stay
-0.023 ps apart while the lap periods of both rings are flat to 0.001 ps from 20 ns on, and
-the one-pulse offset is only 0.065 ps there, so the check sits at the simulator's noise
-floor. A scratch run with the largest time step halved read 0.001 ps against an offset of
-0.009 ps, so the figure itself moves with the time step. The two impulse rows are listed
-at ff_cold in signoff/pending.
+0.023 ps apart while the lap periods of both rings are flat to 0.001 ps from 20 ns on. The
+cause is the dip's timing: at ff_cold the dip bottoms where stage 2's delay barely
+responds, so the one-pulse offset is only 0.065 ps, and the tenth of it that the check
+allows, 0.0065 ps, is less than the 0.023 ps between the halves. Started at stage 2's
+input edge, the same dip moves the one-pulse ring by 0.86 ps and the extractor forms a
+ratio, 0.701 (scratch run at commit 8b09c01; the datasheet gives the other timings and
+lengths). An offset that small also moves with the time step: a scratch run with the
+largest time step halved read 0.009 ps. The two impulse rows are listed at ff_cold in
+signoff/pending.
 
 The planted fault injection_device_narrow (MNINJ drawn 0.7 um instead of 1.27 um) was
 caught by model_agreement before the ramp. With the ramp, the narrow device no longer fires
