@@ -134,8 +134,10 @@ Build everything and pass the tests and the sign-off (this is what CI runs):
 On 8 cores the CI run of commit 6df103d took 60 min 24 s of wall time, with the three
 configurations side by side (5, 2 and 2 jobs). Most of it went to the rows of
 signoff/braidmon.toml (51 minutes, among them 30 ring samples at ss_cold for the yield
-row) and its planted faults. The time stays in signoff/pending until it is under 35
-minutes.
+row) and its planted faults. On 8 cores of 2.0 GHz the CI run of commit 8179a21 took
+163 minutes and failed: the separation bench at every corner and the macro bench at
+ff_cold reached their 30-minute time-outs, which are now 60 minutes. The time stays in
+signoff/pending until it is under 35 minutes.
 
 The sign-off is `signoff`, a tool this project needs on the PATH. It judges every row
 of the specification at every corner and prints a verdict as its last line. Only
