@@ -43,8 +43,10 @@ build: synth cosim layout
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each with its share of the cores.
-SIGNOFF_SHARES := braidmon:5 ring_core:2 pulse_gate:2
+# The configurations run side by side. braidmon runs eight jobs, because its planted faults
+# come after its rows, when the other two have long finished, and ring_core and pulse_gate
+# add three jobs for about their first half hour.
+SIGNOFF_SHARES := braidmon:8 ring_core:2 pulse_gate:1
 SIGNOFF_LOGS := build/signoff-logs
 
 signoff: build

@@ -28,7 +28,9 @@ XTAP_BUFFER s7 tap_clock vdd 0 tap_buffer
 XPRESCALER tap_clock counter_clock vdd 0 prescaler
 XCOUNTER_INPUT counter_input counter_clock vdd 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4 itl1=500 gminsteps=20
+* step from the truncation error under a 100 ps ceiling, as in the separation bench, so
+* the 16 ns feet ramp takes few steps
+.options method=gear trtol=1 reltol=1e-4 itl1=500 gminsteps=20
 
 .control
 set num_threads=1
@@ -38,7 +40,7 @@ let half = @vlevel[dc]/2
 * isolated delay and input edge, pulse B out of the record
 alterparam separation = 5n
 reset
-tran 2p 17.1n 0 10p uic
+tran 2p 17.1n 0 100p uic
 meas tran d_iso trig v(pulse_a) val=$&half td=15.5n rise=1 targ v(out) val=$&half td=15.5n rise=1
 meas tran d_iso7 trig v(pulse_a7) val=$&half td=15.5n rise=1 targ v(s7) val=$&half td=15.5n rise=1
 let input_slope = deriv(v(pulse_a))
@@ -57,7 +59,7 @@ foreach ratio 3.6 3.8 4.0 4.2 4.4 4.55 4.7 4.85 5.0 5.2 5.4 5.7 6.2 7.0 10.0
   let stop_s = 16n + separation_s + 5*$d_iso_s
   alterparam separation = $&separation_s
   reset
-  tran 2p $&stop_s 0 10p uic
+  tran 2p $&stop_s 0 100p uic
   let pair = 0
   let second = 0
   let passed = 0

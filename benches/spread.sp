@@ -45,7 +45,9 @@ XTAP_BUFFER out7 tap_clock vdd 0 tap_buffer
 XPRESCALER tap_clock counter_clock vdd 0 prescaler
 XCOUNTER_INPUT counter_input counter_clock vdd 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4 itl1=500 gminsteps=20
+* step from the truncation error under a 100 ps ceiling, as in the separation bench, so
+* the 16 ns feet ramp takes few steps
+.options method=gear trtol=1 reltol=1e-4 itl1=500 gminsteps=20
 
 .control
 set num_threads=1
@@ -55,7 +57,7 @@ let half = @vlevel[dc]/2
 * isolated delays, one pulse
 alterparam separation = 5n
 reset
-tran 2p 17.1n 0 10p uic
+tran 2p 17.1n 0 100p uic
 echo "gate,d_iso_ps" > spread_isolated.csv
 let d_sum = 0
 foreach k 0 1 2 3 4 5 6 7
@@ -77,7 +79,7 @@ foreach ratio 4.5 4.8 5.1 5.6
   let stop_s = 16n + 2*separation_s + 8*$d_mean/8
   alterparam separation = $&separation_s
   reset
-  tran 2p $&stop_s 0 10p uic
+  tran 2p $&stop_s 0 100p uic
   foreach k 0 1 2 3 4 5 6 7
     let pair = 0
     let third = 0
