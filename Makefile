@@ -43,10 +43,10 @@ build: synth cosim layout
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side. braidmon runs eight jobs, because its planted faults
-# come after its rows, when the other two have long finished, and ring_core and pulse_gate
-# add three jobs for about their first half hour.
-SIGNOFF_SHARES := braidmon:8 ring_core:2 pulse_gate:1
+# The configurations run side by side, with more jobs than cores. braidmon's planted faults
+# come after its rows, when the other two have long finished, and share its jobs among them,
+# so twelve let the prescaler fault run its four corners at once.
+SIGNOFF_SHARES := braidmon:12 ring_core:2 pulse_gate:1
 SIGNOFF_LOGS := build/signoff-logs
 
 signoff: build

@@ -272,7 +272,7 @@ named.
      - CI took 48 min 48 s on 8 cores, the configurations ran one after another, and the
        enable bench ran 212 ns at four corners in two configurations.
      - minor
-     - ``make signoff`` runs the three configurations side by side with 5, 2 and 2 jobs,
+     - ``make signoff`` runs the three configurations side by side with 12, 2 and 1 jobs,
        and the enable bench's on-times are 26 ns, enough for the 20 ns settling limit and
        its spacing window.
      - CI time (60 min 24 s for commit 6df103d), listed in signoff/pending while it is over 35 minutes.

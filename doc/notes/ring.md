@@ -450,3 +450,43 @@ edge times at ss_cold. The 10 % crossing of the buffered enable was taken during
 supply ramp, where en_buf rises briefly before the enable buffer's input is defined. Both
 measures now start 1.5 ns into the run, after the ramp, and the lead at ss_cold reads
 4.34 in the schematic run and 5.71 in the CI run of commit 2b41e10.
+
+## Gate benches held to a 2 ps step
+
+The project's CI stopped the run of commit 816cd58 at its two-hour limit. On 2.0 GHz
+cores the separation deck took 27 min of CPU at tt. Its `.tran 2p 19n` gave no
+ceiling, so ngspice held every step to the 2 ps print step (9,544 points a transient), and
+since the feet ramp moved the pulses to 16 ns, all but the last 3.5 ns of each of its 28
+transients was quiet ramp. The spread and model sweep decks carry the same ramp under a
+10 ps ceiling.
+
+These three decks now let the truncation error set the step, with trtol=1 instead of the
+default 7, under a 100 ps ceiling (about 700 points a transient). The separation deck at
+tt, in scratch runs of `signoff sim signoff/braidmon.toml separation --corner tt` on copies
+of commit 816cd58:
+
+| Step | CPU time | Isolated delay | slope | startup_slope | region_margin |
+|---|---|---|---|---|---|
+| 2 ps, fixed | 26.7 min | 93.92 ps | -0.5766 | -0.8661 | 1.1050 |
+| 4 ps ceiling | 17.7 min | 93.98 ps | -0.5772 | -0.8672 | 1.1048 |
+| 10 ps ceiling | 8.6 min | 94.37 ps | -0.5777 | -0.8656 | 1.1019 |
+| default trtol, 20 to 100 ps ceiling | 2.7 to 4.3 min | 94.17 ps | -0.5763 | -0.8617 to -0.8638 | 1.1023 to 1.1035 |
+| trtol=1, 100 ps ceiling | 4.4 min | 93.99 ps | -0.5761 | -0.8656 | 1.1042 |
+
+With the default tolerance the edges already set the step above a 20 ps ceiling, and the
+delay reads 0.25 ps long. The 10 ps ceiling of the spread and model sweeps read it 0.45 ps
+long. At tt the spread sample now takes 2.7 min instead of 4.2 and the model bench 5.1 min
+instead of 7.7. The model's period moved from 0.9274 to 0.9259 ns, so its error against the
+transistor ring grew from 0.22 to 0.38 %, and random_walk_ratio fell from 0.598 to 0.545.
+At ss_cold the model's error reads 1.354 %, where the CI run of 6df103d gave 1.35 %.
+
+The macro and enable decks were tried with the same step at tt. They ran 19 and 14 % faster,
+but the macro's code moved from 21 to 22, because its implied code, 21.52, lies halfway
+between, so both keep their fixed ceilings. The ring, impulse and prescaler decks were not
+tried.
+
+The CI run of commit 3cc2c22, with these decks and braidmon on eight jobs, passed in
+106.6 min. Its last 8 min of rows ran only the four prescaler runs, because the rows start
+their runs in order and the prescaler rows came after the 30 ring samples at ss_cold, and
+its planted faults took another 20 min, with the prescaler fault's four corners two at a
+time. The ring samples now come last, and braidmon runs twelve jobs.
