@@ -21,7 +21,9 @@ over 16 or 256 periods of a 100 MHz reference. The count is an untrimmed process
 ## Results
 
 Every figure below comes from `signoff run signoff/braidmon.toml` inside `bash .ci/run`
-on a clean clone of commit 6df103d. The ring core and the pulse gates are simulated as
+on a clean clone of commit 6df103d. The rows of the separation, model and spread benches,
+whose decks have changed their time step since, come from the CI run of commit d865c6e
+instead. The ring core and the pulse gates are simulated as
 extracted from their layout, the tap buffer, prescaler and bench circuits as schematics,
 and the counter is co-simulated in Icarus. The worst value over the four corners is given
 with its corner: tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and
@@ -44,7 +46,7 @@ ff_cold (1.32 V, -40 C). The figures at each corner are in the datasheet.
 | impulse_ratio | at most 0.7 | 0.51 (0.31 tt, 0.45 ss_hot), at the datasheet's impulse and timing | ss_cold | met at three corners, not measured at ff_cold, listed |
 | model_agreement | at most 3 % | 1.35 % | ss_cold | met |
 | code_spread, 30 seeds | at most 1.2 % | 0.38 % (code 345.3, sigma 1.3) | tt | met |
-| random_walk_ratio (stretch, an estimate) | at most 0.6 | 0.598 (0.43 to 0.57 elsewhere) | tt | met |
+| random_walk_ratio (stretch, an estimate) | at most 0.6 | 0.545 (0.44 to 0.54 elsewhere) | tt | met |
 | logic_failures | 0 | 0 | RTL | met |
 | reset_unknowns | 0 | 0 | RTL | met |
 | route_violations | 0 | 0 | flow | met |
@@ -80,24 +82,23 @@ ff_cold and took a pulse out of the two-pulse ring at ss_cold (datasheet). The r
 margin and the ss_cold yield are unmet with their attempts recorded. The capture range of
 the settled ring is in the datasheet (`make capture`).
 
-The CPU times below are from `make -j4 bench-times` at commit 5ecdaee, before the feet
-ramp, which moved the gate benches' pulses to 16 ns and the impulse bench to 120 ns.
+The CPU times below are the user and system times at tt on one 2.0 GHz core, one ngspice
+thread a bench, with the sampled benches run once. Separation, spread and model come from
+`signoff sim` runs of their present decks on copies of commit 816cd58, and the rest from
+`make -j5 bench-times` at that commit, whose other decks are the present ones.
 
 | Bench | What it runs | CPU time at tt |
 |---|---|---|
-| separation | one gate, 27 pulse pairs, extracted | 3.8 min |
-| enable | two rings through six enable cycles, extracted | 8.6 min |
-| ring | one ring, 40 ns, extracted, one run of the 32 | 0.7 min |
-| impulse | a two-pulse and a one-pulse ring, twice, extracted gates | 4.3 min |
-| macro | whole macro with the counter, 450 ns, extracted ring | 7.6 min |
-| prescaler | ring, tap buffer and prescaler, and a driver on a falling period | 2.3 min |
-| model | gate sweep, tap table, ring, injection and .noise decks, and the model | 1.5 min |
-| spread | eight gates under mismatch and the model, one sample of the 30 | 0.7 min |
-| flow | the counter through ORFS and OpenSTA at two corners | 1.4 min |
-| logic | 407 cases of the counter around the model, and the reset test | 1.0 min |
-
-These are the user and system times of `make -j4 bench-times` at commit 5ecdaee, one
-ngspice thread a bench, with the sampled benches run once.
+| separation | one gate, 27 pulse pairs, extracted | 4.4 min |
+| enable | two rings through six enable cycles, extracted | 16.0 min |
+| ring | one ring, 40 ns, extracted, one run of the 62 | 1.5 min |
+| impulse | a two-pulse and a one-pulse ring, twice, extracted gates | 16.3 min |
+| macro | whole macro with the counter, 450 ns, extracted ring | 22.6 min |
+| prescaler | ring, tap buffer and prescaler, and a driver on a falling period | 7.0 min |
+| model | gate sweep, tap table, ring, injection and .noise decks, and the model | 5.0 min |
+| spread | eight gates under mismatch and the model, one sample of the 30 | 2.7 min |
+| flow | the counter through ORFS and OpenSTA at two corners | 3.4 min |
+| logic | 407 cases of the counter around the model, and the reset test | 3.5 min |
 
 ## Layout
 

@@ -58,7 +58,9 @@ a period and the prescaler divides by 16.
 The ring core and the pulse gates are simulated as extracted from their layout, the tap
 buffer, prescaler and enable cell as schematics, and the counter is co-simulated in Icarus.
 Every figure comes from `signoff run signoff/braidmon.toml` in the CI run of commit
-6df103d (`bash .ci/run` on a clean clone). The corners are tt (1.2 V, 27 C), ss_hot
+6df103d (`bash .ci/run` on a clean clone), but for the separation and model rows, which come
+from the CI run of commit d865c6e, after the decks' time step changed (doc/notes/ring.md).
+The corners are tt (1.2 V, 27 C), ss_hot
 (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
@@ -68,20 +70,20 @@ Every figure comes from `signoff run signoff/braidmon.toml` in the CI run of com
 | Code, 16-cycle window | 21 | 14 | 13 | 33 | counts | macro, extracted ring |
 | Code error against the period | 0.52 | 0.69 | 0.16 | 0.26 | counts | macro, extracted ring |
 | Supply current with the ring enabled | 2.48 | 1.43 | 1.42 | 4.17 | mA | macro, extracted ring and report_power |
-| Isolated gate delay D∞ | 94.1 | 154.1 | 158.6 | 62.2 | ps | separation, extracted gate |
-| Stable delay D* | 115.7 | 186.2 | 192.0 | 75.0 | ps | separation, extracted gate |
-| Output pulse width | 233 | 363 | 361 | 154 | ps | separation, extracted gate |
-| Slope at the stable point | -0.58 | -0.53 | -0.56 | -0.57 | | separation, extracted gate |
-| Rejection edge S_r | 357 | 585 | 601 | 227 | ps | separation, extracted gate |
-| Start-up chord from D0 + 3 D∞ to the stable point | -0.87 | -0.79 | -0.79 | -0.86 | | separation, extracted gate |
+| Isolated gate delay D∞ | 94.2 | 154.2 | 158.8 | 62.2 | ps | separation, extracted gate |
+| Stable delay D* | 115.7 | 186.3 | 192.1 | 75.0 | ps | separation, extracted gate |
+| Output pulse width | 233 | 364 | 362 | 154 | ps | separation, extracted gate |
+| Slope at the stable point | -0.58 | -0.53 | -0.57 | -0.57 | | separation, extracted gate |
+| Rejection edge S_r | 357 | 585 | 602 | 227 | ps | separation, extracted gate |
+| Start-up chord from D0 + 3 D∞ to the stable point | -0.87 | -0.79 | -0.80 | -0.86 | | separation, extracted gate |
 | Region margin S_2 / S* | 1.10 | 1.10 | 1.11 | 1.10 | | separation, extracted gate |
 | Feet at the injector pulse | 0.64 | 0.67 | 0.77 | 0.61 | of vdd | enable, extracted ring |
 | Settling after enable, worst of six | 5.6 | 9.1 | 7.7 | 3.8 | ns | enable, extracted ring |
 | Impulse ratio, two-pulse over one-pulse ring | 0.31 | 0.45 | 0.51 | not measured | | impulse, extracted gates |
 | Spacing decay three laps after the impulse | 0.083 | 0.034 | 0.054 | not measured | | impulse, extracted gates |
-| Model period against the ring | 0.22 | 0.75 | 1.35 | 0.01 | % | model, tables of the extracted gate |
-| Code, 256-cycle window | 345 | 215 | 208 | 532 | counts | model |
-| Random-walk ratio, an estimate | 0.60 | 0.54 | 0.43 | 0.57 | | model with .noise jitter |
+| Model period against the ring | 0.38 | 0.80 | 1.35 | 0.22 | % | model, tables of the extracted gate |
+| Code, 256-cycle window | 346 | 215 | 208 | 533 | counts | model |
+| Random-walk ratio, an estimate | 0.55 | 0.54 | 0.44 | 0.50 | | model with .noise jitter |
 
 The impulse rows hold for one impulse, the same in both rings: a 300 mV dip of 20 ps fall
 and 20 ps rise, from a source through 50 ohm into stage 2's supply, bottoming midway

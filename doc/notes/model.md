@@ -33,8 +33,9 @@ comes from the same run of an sg13g2_inv_1 loaded by another. Each jitter is the
 noise integrated up to the stage's own bandwidth, over the slope of its input edge. ngspice has
 no periodic noise analysis and its devices are silent in transient, so this small-signal
 reading at one bias point leaves out the large-signal part of the switching. The figure is an
-estimate, good to compare the two rings, not a jitter specification. It reads 0.610 at tt,
-just over the stretch limit of 0.6, and 0.45 to 0.60 at the other corners.
+estimate, good to compare the two rings, not a jitter specification. In the CI run of
+commit d865c6e it reads 0.545 at tt, under the stretch limit of 0.6, and 0.44 to 0.54 at
+the other corners.
 
 ## Spread bench at 4.1 separations
 

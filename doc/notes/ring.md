@@ -475,7 +475,7 @@ of commit 816cd58:
 
 With the default tolerance the edges already set the step above a 20 ps ceiling, and the
 delay reads 0.25 ps long. The 10 ps ceiling of the spread and model sweeps read it 0.45 ps
-long. At tt the spread sample now takes 2.7 min instead of 4.2 and the model bench 5.1 min
+long. At tt the spread sample now takes 2.7 min instead of 4.2 and the model bench 5.0 min
 instead of 7.7. The model's period moved from 0.9274 to 0.9259 ns, so its error against the
 transistor ring grew from 0.22 to 0.38 %, and random_walk_ratio fell from 0.598 to 0.545.
 At ss_cold the model's error reads 1.354 %, where the CI run of 6df103d gave 1.35 %.
