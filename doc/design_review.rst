@@ -275,7 +275,7 @@ named.
      - ``make signoff`` runs the three configurations side by side with 12, 2 and 1 jobs,
        and the enable bench's on-times are 26 ns, enough for the 20 ns settling limit and
        its spacing window.
-     - CI time (60 min 24 s for commit 6df103d), listed in signoff/pending while it is over 35 minutes.
+     - CI time (91 min 48 s for commit d865c6e), listed in signoff/pending while it is over 35 minutes.
    * - D6
      - A ring started with its pair 3/8 of a ring apart kept one pulse at every corner, and
        no figure stated the capture range.

@@ -45,7 +45,7 @@ ff_cold (1.32 V, -40 C). The figures at each corner are in the datasheet.
 | process_ratio at 1.2 V, 27 C | at least 1.2 | 1.60 (1.175 / 0.732 ns) | ss, ff | met |
 | impulse_ratio | at most 0.7 | 0.51 (0.31 tt, 0.45 ss_hot), at the datasheet's impulse and timing | ss_cold | met at three corners, not measured at ff_cold, listed |
 | model_agreement | at most 3 % | 1.35 % | ss_cold | met |
-| code_spread, 30 seeds | at most 1.2 % | 0.38 % (code 345.3, sigma 1.3) | tt | met |
+| code_spread, 30 seeds | at most 1.2 % | 0.38 % (code 346.2, sigma 1.3) | tt | met |
 | random_walk_ratio (stretch, an estimate) | at most 0.6 | 0.545 (0.44 to 0.54 elsewhere) | tt | met |
 | logic_failures | 0 | 0 | RTL | met |
 | reset_unknowns | 0 | 0 | RTL | met |
@@ -132,13 +132,12 @@ Build everything and pass the tests and the sign-off (this is what CI runs):
 
     make check
 
-On 8 cores the CI run of commit 6df103d took 60 min 24 s of wall time, with the three
-configurations side by side (5, 2 and 2 jobs). Most of it went to the rows of
-signoff/braidmon.toml (51 minutes, among them 30 ring samples at ss_cold for the yield
-row) and its planted faults. On 8 cores of 2.0 GHz the CI run of commit 8179a21 took
-163 minutes and failed: the separation bench at every corner and the macro bench at
-ff_cold reached their 30-minute time-outs, which are now 60 minutes. The time stays in
-signoff/pending until it is under 35 minutes.
+On eight 2.0 GHz cores the CI run of commit d865c6e took 91 min 48 s of wall time, with
+the three configurations side by side on more jobs than cores (12, 2 and 1). The rows of
+signoff/braidmon.toml took 81 min and its planted faults 10 min. The run of commit 816cd58
+went past the project CI's two-hour limit, because the gate benches held a 2 ps step over
+their 16 ns feet ramp (doc/notes/ring.md). The time stays in signoff/pending until it is
+under 35 minutes.
 
 The sign-off is `signoff`, a tool this project needs on the PATH. It judges every row
 of the specification at every corner and prints a verdict as its last line. Only

@@ -181,14 +181,14 @@ with T in ns.
 |---|---|---|---|
 | ff devices, 1.2 V, 27 C | 0.732 ns | 437 | ring bench, extracted ring, CI run of 6df103d |
 | ss devices, 1.2 V, 27 C | 1.175 ns | 272 | ring bench, extracted ring, CI run of 6df103d |
-| tt, 30 mismatch samples | | 345.3, sigma 1.31 (0.38 %) | spread bench, CI run of 6df103d |
+| tt, 30 mismatch samples | | 346.2, sigma 1.32 (0.38 %) | spread bench, CI run of d865c6e |
 
 The process alone (ss against ff at 1.2 V and 27 C) moves the period by a factor of 1.60
 and the code by some 160 counts. Mismatch between instances on one die spreads the code by
 1.3 counts (one sigma), so a process step of a few percent shows well above the spread. The
 256-cycle codes of the ring periods above are worked out from 320 / T, and the sampled code
 comes from the model fed with the per-gate tables of each sample. The model code at tt
-(345) matches the mean of the samples. Over 300
+(346) matches the mean of the samples. Over 300
 mismatch samples of the extracted ring at tt (`make matching` on the kept design) the
 period spreads by 0.382 % (95 % interval 0.354 to 0.415 %), and all 300 keep two pulses. At
 ss_cold 94 of 100 samples keep two pulses after start-up and 6 run on with one, whose code
