@@ -35,7 +35,8 @@ XIDLE2 0 0 en_buf idle2 vdd 0 pulse_gate
 
 * The pulses come after 16 ns of quiet feet ramp, so the step follows the truncation error
 * (trtol=1, tighter than the default 7) under a 100 ps ceiling instead of a fixed 2 ps one.
-* At tt the row figures move by less than 0.001 against the 2 ps run, in a sixth of the time.
+* At tt the row figures move by less than 0.001 against the 2 ps run, in a sixth of the time
+* (scratch runs at 816cd58, doc/notes/ring.md).
 .options method=gear trtol=1 reltol=1e-4 itl1=500 gminsteps=20
 .tran 2p 19n 0 100p uic
 
